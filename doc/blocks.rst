@@ -1,0 +1,257 @@
+Sampling, array and reference cells
+===================================
+
+Five leaf cells take the input onto the arrays and move the bottom plates:
+bootstrap_switch, cdac, dac_driver, cm_switch and decap. Each is an xschem
+schematic in ``xschem/``, netlisted to ``build/xschem/CELL.spice``. Every figure
+below comes from the schematic, simulated with the kit's junction areas, by the
+testbench named beside it in ``benches/blocks/``. A testbench sets its corner in
+its ``.lib`` line, its ``.temp`` line and its ``vdd`` parameter, and the other
+corners were run by editing those three lines. Supplies reach the cells through
+1 ohm and 2 nH (VDDA) and 5 ohm and 2 nH (VREF), logic inputs have edges of 200 to
+300 ps, and SAMPLE and CM_EN pass through sky130_fd_sc_hd buffers on VCCD. Each top
+plate carries 0.5 pF of comparator input and routing besides its array.
+
+Eight corners were run: tt at 27 C and 1.8 V, ss at -20 C and 85 C with 1.62 V,
+ff at 85 C with 1.62 V and 1.98 V, ff at -20 C with 1.98 V, and fs and sf at -20 C
+with 1.62 V. A worst case below is the worst of these eight. The capacitor corners
+(hh, ll) were not run.
+
+The testbenches include the netlists inside a ``.subckt`` wrapper with the cell's
+ports, because the netlister comments out the top cell's own ``.subckt`` line.
+
+bootstrap_switch
+----------------
+
+A bootstrapped nfet samples one input onto one array. While SAMPLE is low, the
+boost capacitor is charged to VDDA and the boot node is held at VSSA. While SAMPLE
+is high, the capacitor sits between VIN and the boot node, so the main switch has a
+gate drive close to VDDA whatever the input. SAMPLE drives only the first inverter,
+and every other gate in the cell is driven at VDDA level, so VCCD may sit below
+VDDA. M12 holds the cascode node at VDDA during track to keep M10 within VIN
+(doc/notes/bootstrap_switch-cascode-stress.rst).
+
+====== ========= ===========================================
+Port   Direction Function
+====== ========= ===========================================
+VDDA   supply    1.62 to 1.98 V
+VSSA   supply    ground
+SAMPLE input     high to track, 2.4 fF
+VIN    inout     input from the 500 ohm source, 0.3 to 1.5 V
+VOUT   inout     array top plate
+====== ========= ===========================================
+
+======== ============== ========= ===============================================
+Device   Type           W/L (um)  Reason
+======== ============== ========= ===============================================
+MS       nfet_01v8      6/0.15    main switch, 244 ohm at most with body effect
+CBOOST   cap_mim_m3_1   20 x 20   0.85 pF, gives 98% of VDDA on the boot node
+M1       pfet_01v8_hvt  0.84/0.15 sample_b inverter, the only stage SAMPLE drives
+M2       nfet_01v8      0.42/0.15 sample_b inverter
+M13, M14 pfet hvt, nfet 0.42/0.15 sample_d at VDDA level for M7 and M9
+M3       pfet_01v8      1/0.15    recharges CBOOST in hold, well on cap_top
+M4       nfet_01v8      1/0.15    grounds the bottom plate in hold
+M5       pfet_01v8_hvt  2/0.15    CBOOST to boot in track, hvt for power-down
+M6       nfet_01v8      2/0.15    VIN to the bottom plate in track
+M7       pfet_01v8      0.42/0.15 holds M5 off in hold
+M8, M9   nfet_01v8      0.42/0.15 turn M5 on and keep its gate within VDDA
+M10      nfet_01v8      1/0.15    cascode, gate on VDDA
+M11      nfet_01v8      1/0.15    boot pull-down
+M12      pfet_01v8_hvt  0.42/0.15 holds the cascode node at VDDA in track
+======== ============== ========= ===============================================
+
+===================================== ============== ======= ================= =================
+Figure                                Value          Limit   Corner            Testbench
+===================================== ============== ======= ================= =================
+on-resistance, VIN 0.3 to 1.5 V       167 to 192 ohm 300 ohm ss, -20 C, 1.62 V bootstrap_ron.sp
+on-resistance, worst                  244 ohm        300 ohm ss, 85 C, 1.62 V  bootstrap_ron.sp
+third harmonic, -1 dBFS at 484.4 kHz  -99.1 dBc      -68 dBc ss, -20 C, 1.62 V bootstrap_sine.sp
+third harmonic, tt                    -80.6 dBc      -68 dBc tt                bootstrap_sine.sp
+third harmonic, worst                 -79.4 dBc      -68 dBc ff, -20 C, 1.98 V bootstrap_sine.sp
+drift of the held value in 656 ns     1 uV at most   0.3 mV  every corner      bootstrap_sine.sp
+gate to source of MS, highest         1.59, 1.95 V   VDDA    1.62 V, 1.98 V    bootstrap_sine.sp
+gate to drain of MS after turn-on     2.18 V                 ff, 85 C, 1.98 V  bootstrap_sine.sp
+drain to source of M10 in track       1.39 V                 every corner      bootstrap_sine.sp
+VDDA power of both switches at 1 MS/s 0.23 uW        15 uW   tt                bootstrap_sine.sp
+VDDA current of both with SAMPLE low  0.24 nA        200 nA  ff, 85 C, 1.98 V  leakage.sp
+===================================== ============== ======= ================= =================
+
+The sine figures come from two switches on two arrays. The testbench reads 64 held
+values at the end of each hold, and ``sine_fit.py`` takes their spectrum
+(``python3 benches/blocks/sine_fit.py held.txt`` in the run folder, ``--test`` for
+its own check). The third harmonic moves by a few dB between runs and corners. At
+ff, -20 C, 1.98 V a tolerance of reltol 1e-5 instead of 1e-4 moved it by 0.9 dB.
+
+The gate-to-drain peak lasts about 15 ns after each turn-on, while the held plate
+catches up with the new input. In this testbench consecutive samples are nearly
+opposite, which is harsher than the converter, where a plate ends each conversion
+near the common mode. M10 also sees up to 2.5 V for about 0.1 ns at each turn-off.
+One buffer should drive SAMPLE to both switches over matched routes, because its
+falling edge sets the sampling instant.
+
+cdac
+----
+
+One side's array is 1024 cap_mim_m3_1 units of 2.09 by 2.09 um, each its own
+instance with its own mismatch draw. The kit model grows each side by 0.15 um and
+has an area term only, so a unit is 10.04 fF and the 1001 active units give C_DAC =
+10.05 pF. The top plate (c0) of each active unit is on TOP and its bottom plate (c1)
+on the element's line. The 23 spare units have both plates on VSSA, and the outer
+dummy rings and the shield come with the layout. ``xschem/cdac.sch`` is generated
+by ``python3 xschem/cdac_gen.py > xschem/cdac.sch`` and is not edited by hand.
+
+============= ========= ======= =========================
+Port          Element   Units   Role
+============= ========= ======= =========================
+TOP                             top plate, sampling node
+VSSA                            ground, spare units
+BOT0 to BOT30 T1 to T31 31 each thermometer
+BOT31         B1        1       binary
+BOT32         B2        2       binary
+BOT33         B4        4       binary
+BOT34         B8        8       binary
+BOT35         B16       16      binary
+BOT36         BT        1       terminating unit
+BOT37         CE        8       calibration counterweight
+============= ========= ======= =========================
+
+``driver_settle.sp`` checks the array. Its 8-element move of 248 units steps the
+top plate by 283.1 mV at every corner, which puts 10.55 pF on the top plate, that
+is 10.05 pF of array and the 0.5 pF added.
+
+dac_driver
+----------
+
+Every element line has its own non-inverting driver, the same cell for all 76. A
+pre-driver inverter on VDDA drives an output inverter between VREF and VSSA, so OUT
+is at VREF with IN high and at VSSA with IN low. The gate of the output pfet swings
+to VDDA, above its source on VREF, so the pfet is cut off hard with OUT low and both
+output devices conduct together only briefly on each edge.
+
+==== ========= ==================================
+Port Direction Function
+==== ========= ==================================
+VDDA supply    pre-driver supply
+VSSA supply    ground
+VREF supply    1.2 V reference, output high level
+IN   input     element control, 1.5 fF
+OUT  output    element bottom plate
+==== ========= ==================================
+
+====== ============= ========= ==========================================================
+Device Type          W/L (um)  Reason
+====== ============= ========= ==========================================================
+M1     pfet_01v8_hvt 0.42/0.35 pre-driver, low off current with IN high
+M2     nfet_01v8     0.42/0.15 pre-driver, minimum
+M3     pfet_01v8     3/0.15    output to VREF with its well on VREF, sets the rising move
+M4     nfet_01v8     1/0.15    output to VSSA
+====== ============= ========= ==========================================================
+
+``driver_settle.sp`` places a driver on every line of one array, with 30 fF of
+wiring on each line. T1 to T16 stay at VREF, T17 to T24 move together and the rest
+stay at VSSA. The top plate is first sampled at 0.9 V through bootstrap_switch, and
+VREF carries the 50 pF of decap. The settling time runs from the middle of the input
+edge until the top plate stays within 0.25 LSB, which is 0.285 mV on one plate for
+an LSB of 2.28 mV differential.
+
+================================================ =============== ======== ================= ================
+Figure                                           Value           Limit    Corner            Testbench
+================================================ =============== ======== ================= ================
+settling to 0.25 LSB, rising and falling move    8.4, 6.6 ns     15 ns    ss, -20 C, 1.62 V driver_settle.sp
+settling to 0.25 LSB, worst                      9.4 ns          15 ns    sf, -20 C, 1.62 V driver_settle.sp
+residue 15 ns after the input edge               under 0.001 LSB 0.25 LSB every corner      driver_settle.sp
+VREF dip during the move                         3.0 mV                   ss, -20 C, 1.62 V driver_settle.sp
+supply energy of the 8-element move, up and down 1.45, 1.81 pJ            tt                driver_settle.sp
+pre-driver energy of one driver, both edges      16 fJ                    tt                driver_settle.sp
+charge through both output devices at once       0.19 fC                  ff, -20 C, 1.98 V driver_settle.sp
+current of 76 drivers in power-down, IN high     2.26 nA         600 nA   ff, 85 C, 1.98 V  leakage.sp
+current of 76 drivers in power-down, IN low      1.39 nA         600 nA   ff, 85 C, 1.98 V  leakage.sp
+current of 76 drivers in power-down, worst       2.94 nA         600 nA   ff, 85 C, 1.62 V  leakage.sp
+================================================ =============== ======== ================= ================
+
+The energies are taken from both supplies and include the charge that the static
+elements return as the top plate moves. The power-down figures also hold with IN
+driven from a VCCD below VDDA: one driver with IN at 1.62 V and VDDA at 1.98 V took
+0.12 nA at ff and 85 C.
+
+cm_switch
+---------
+
+Three nfet_01v8 switches tie TOPP and TOPN to VCM and to each other while CM_EN is
+high. Their common gate is bootstrapped from VCM by the circuit of bootstrap_switch,
+so each switch has a gate drive of about VDDA at 0.9 V. With CM_EN low the gate is
+at VSSA, and because every terminal sits at 0.3 V or more each switch is held off
+by at least 0.3 V. Transmission gates could not meet both needs with VDDA at 1.62 V
+(doc/notes/cm_switch-transmission-gate.rst). Both plates see the same devices and
+the same gate, so the charge injected at opening is common mode.
+
+===== ========= ==============================
+Port  Direction Function
+===== ========= ==============================
+VDDA  supply    1.62 to 1.98 V
+VSSA  supply    ground
+CM_EN input     high to tie the plates, 2.4 fF
+TOPP  inout     positive top plate
+TOPN  inout     negative top plate
+VCM   inout     0.9 V common mode from 1 kohm
+===== ========= ==============================
+
+========= =================== ========= ===================================================
+Device    Type                W/L (um)  Reason
+========= =================== ========= ===================================================
+MP, MN    nfet_01v8           1/0.15    each plate to VCM
+MD        nfet_01v8           2/0.15    plate to plate, sets the differential time constant
+CBOOST    cap_mim_m3_1        14 x 14   0.4 pF, gives 98% of VDDA on the boot node
+M1 to M14 as bootstrap_switch 0.42 to 1 gate driver, M6 takes its input from VCM
+========= =================== ========= ===================================================
+
+``cm_switch.sp`` samples the two plates 70 mV apart (31 LSB) and holds them, raises
+CM_EN for 62.5 ns, and then samples the plates again at 1.5 V and 0.3 V and holds
+them for 1 us with CM_EN low.
+
+=============================================== =============== ======= ================= ============
+Figure                                          Value           Limit   Corner            Testbench
+=============================================== =============== ======= ================= ============
+time to tie the plates within 0.02 LSB          18.7 ns         62 ns   ss, -20 C, 1.62 V cm_switch.sp
+time to tie the plates within 0.02 LSB, worst   24.4 ns         62 ns   ss, 85 C, 1.62 V  cm_switch.sp
+differential step at opening                    under 1e-5 LSB          every corner      cm_switch.sp
+common-mode step at opening                     -0.5 to -0.9 mV         every corner      cm_switch.sp
+drift of plates held at 1.5 V and 0.3 V in 1 us 1 uV at most    0.06 mV every corner      cm_switch.sp
+VDDA current with CM_EN low                     0.19 nA                 ff, 85 C, 1.98 V  leakage.sp
+=============================================== =============== ======= ================= ============
+
+decap
+-----
+
+The reference and the analog supply each get 28 units of 30 by 30 um, the largest
+the kit allows, for 50.9 pF each. The VREF units are cap_mim_m3_1 with the met3
+bottom plate on VREF and the top plate on VSSA. The VDDA units are cap_mim_m3_2,
+to be stacked over the VREF units with the shared met4 plate on VSSA, so that both
+take the area of one (about 0.025 mm2 of plate).
+
+==== ========= ===============
+Port Direction Function
+==== ========= ===============
+VDDA supply    50.9 pF to VSSA
+VSSA supply    ground
+VREF supply    50.9 pF to VSSA
+==== ========= ===============
+
+The MIM model has no leakage term, and ``leakage.sp`` finds no current into the
+cell.
+
+Power-down
+----------
+
+``leakage.sp`` holds every input static and takes each cell's current from its own
+sources over the last microsecond of a 5 us transient.
+
+================================ ================ ================
+Cells                            ff, 85 C, 1.98 V ff, 85 C, 1.62 V
+================================ ================ ================
+76 dac_driver, worse input state 2.26 nA          2.94 nA
+2 bootstrap_switch, SAMPLE low   0.24 nA          0.16 nA
+cm_switch, CM_EN low             0.19 nA          0.12 nA
+decap                            0                0
+total                            2.69 nA          3.22 nA
+================================ ================ ================

@@ -1,0 +1,156 @@
+Comparator
+==========
+
+The comparator decides one bit of the search on each rising edge of CLK. An
+nfet_01v8_lvt preamplifier drives a StrongARM latch, and a NAND SR latch holds the
+decision through the reset half of the clock, so the controller can sample OUTP on
+the falling edge. The cell is one flat schematic, ``xschem/comparator.sch``. Every
+figure below comes from that schematic, simulated with the kit's junction areas and
+no wire loads inside the cell.
+
+Preamplifier
+------------
+
+The 5 uA that enters IBIAS biases a diode-connected nfet_01v8 of 2/2 um. Four copies
+of that device, each its own instance, give the preamplifier a 20 uA tail. The input
+pair is 28/0.35 um in four fingers (9.8 um² a device), and its loads are res_high_po
+resistors of 0.35 by 60 um, about 60 kohm each. The differential gain is 9 to 13
+over the corners and temperatures. A 2 by 2 um cap_mim_m3_1 (8 fF) between the two
+outputs sets the differential bandwidth to about 87 MHz at tt (a time constant of
+1.8 ns). It limits the noise bandwidth and still lets the outputs recover from a
+full-scale step well within the low half of the clock.
+
+StrongARM latch and outputs
+---------------------------
+
+The latch has a 2/0.15 um tail switched by CLK, a 4/0.15 um input pair driven by the
+preamplifier outputs, cross-coupled 1/0.15 um nfet and pfet pairs, and four 0.5/0.15
+um pfets that precharge both output nodes and both integration nodes to VDDA while
+CLK is low. Each latch output drives two inverters in series, and the second
+inverter drives one input of the NAND SR latch. The inverters load both sides of the
+latch equally whatever state the SR latch holds (doc/notes/comparator-output-hysteresis.rst).
+Every pfet of the static gates is 0.25 um long to limit leakage in power-down
+(doc/notes/comparator-pmos-leakage.rst).
+
+Power-down
+----------
+
+PD pulls the bias gate to VSSA, so the tail current stops and the resistors pull the
+preamplifier outputs to VDDA. With CLK low the latch draws no current, and the SR
+latch keeps its last decision. The IBIAS source of the testbench is off in sleep,
+and the pin then sees only its 10 Mohm.
+
+Ports
+-----
+
+The subcircuit is ``comparator``, with its ports in this order.
+
+====== ========= =============================================================
+Port   Direction Function
+====== ========= =============================================================
+VDDA   supply    1.62 to 1.98 V
+VSSA   supply    ground
+IBIAS  input     5 uA into a diode-connected nfet
+PD     input     VDDA-level, high for power-down
+CLK    input     0 to VCCD, high to evaluate, low to reset the latch
+INP    input     array top plate, positive side
+INN    input     array top plate, negative side
+OUTP   output    high when INP was above INN at the last rising edge of CLK
+OUTN   output    complement of OUTP
+====== ========= =============================================================
+
+Device sizes
+------------
+
+================= ============== ============== =====================================
+Instance          Device         W/L (um)       Function
+================= ============== ============== =====================================
+MB                nfet_01v8      2/2            bias diode on IBIAS
+MPD               nfet_01v8      1/0.5          holds the bias gate low in power-down
+MT1 to MT4        nfet_01v8      2/2            preamplifier tail, 20 uA
+MINP, MINN        nfet_01v8_lvt  28/0.35, nf=4  preamplifier input pair
+RLN, RLP          res_high_po    0.35 x 60      preamplifier loads
+CF                cap_mim_m3_1   2 x 2          bandwidth across the outputs
+ML0               nfet_01v8      2/0.15         latch tail
+MLP, MLN          nfet_01v8      4/0.15         latch input pair
+MXN1, MXN2        nfet_01v8      1/0.15         cross-coupled pair
+MXP1, MXP2        pfet_01v8      1/0.15         cross-coupled pair
+MR1 to MR4        pfet_01v8      0.5/0.15       precharge
+MI1, 3, 5, 7      pfet_01v8      0.84/0.25      output inverters
+MI2, 4, 6, 8      nfet_01v8      0.42/0.15      output inverters
+MS1, 2, 5, 6      pfet_01v8      0.84/0.25      SR latch
+MS3, 4, 7, 8      nfet_01v8      0.84/0.15      SR latch
+================= ============== ============== =====================================
+
+Results
+-------
+
+All figures are from the schematic. Noise comes from
+``signoff sim signoff/rhinocal.toml comparator_noise --corner C`` (the row's
+temperatures -20 and 85 C, and ``--at temp=27`` at tt). The transient figures come
+from ``benches/blocks/comparator_tran.sp``, run by ``signoff sim`` through a
+configuration that includes signoff/rhinocal.limits.toml and lists that deck as
+bench comparator_tran. That bench is not part of sign-off.
+
+=========================================== =========== ================================
+Figure                                      Value       Corner
+=========================================== =========== ================================
+Input-referred noise (noise_mv)             0.218 mV    tt, 1.8 V, -20 C
+                                            0.244 mV    tt, 1.8 V, 27 C
+                                            0.276 mV    tt, 1.8 V, 85 C
+                                            0.203 mV    ss, 1.62 V, -20 C
+                                            0.256 mV    ss, 1.62 V, 85 C
+                                            0.240 mV    ff, 1.98 V, -20 C
+                                            0.306 mV    ff, 1.98 V, 85 C
+Preamplifier gain                           9.3 to 12.8 all of the above
+Resolve time, 1.15 mV after a decision of   0.70 ns     ss, 1.62 V, -20 C
+the other sign (resolve_ns)                 0.39 ns     tt, 1.8 V, 27 C
+                                            0.29 ns     ff, 1.98 V, 85 C
+Wrong decisions in 17 strobes (errors)      0           tt, ss, ff
+VDDA current while strobing at 16 MHz       20.3 uA     tt, 1.8 V, 27 C
+Power with the 5 uA bias (power_uw)         45.5 uW     tt, 1.8 V, 27 C
+Power-down current, PD high, CLK low        2.5 nA      ff, 1.98 V, 85 C
+(pd_current_ua)
+=========================================== =========== ================================
+
+The transient bench was also run at ss and 85 C, at ff and -20 C, and at ff with
+VDDA and VCCD at 1.62 V. It made no wrong decision, resolved within 0.71 ns and drew
+under 3 nA in power-down in each case. With 0.1 mV instead of 1.15 mV at the input it
+still made no wrong decision at ss and ff. A copy of the deck whose inputs start
+moving 5 ns after each falling edge with a 2 ns time constant, the DAC settling
+allowed in the low half cycle, also made no wrong decision at tt, ss and ff.
+
+Noise estimate
+--------------
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so
+noise_mv is an estimate from .noise in two parts. The first is the total noise at
+the preamplifier outputs from 1 kHz to 10 GHz, divided by the gain at 1 kHz, with CLK
+low so that the latch loads the preamplifier as it does just before the strobe. The
+second is the noise that the latch input pair adds while it integrates, which .noise
+cannot represent. It is 4kT over the integral of gm dt of that pair from the CLK edge
+until the common mode of the integration nodes has fallen by 0.45 V, and came to
+0.73 to 1.09 mV rms at the latch gates at the corners (transient runs of the
+schematic, taking the channel noise factor as 1). The bench takes 2 mV and divides
+it by the preamplifier gain, so the latch term is about 0.2 mV and the figure is
+pessimistic. The reasons for holding CLK low are in
+doc/notes/comparator-noise-bias-point.rst.
+
+Offset
+------
+
+The offset is not trimmed. Forty mismatch samples (tt_mm) of the preamplifier's DC
+offset gave a sigma of 2.1 mV. The latch input pair adds about 0.6 mV referred to
+the input by the kit's matching of 4/0.15 um devices and the preamplifier gain.
+These were hand runs, and the project has no offset bench for the comparator yet.
+
+Integration
+-----------
+
+- CLK presents about 5 fF. A sky130_fd_sc_hd__clkbuf_1 on VCCD is enough. The
+  testbench uses a clkbuf_4, and a clkbuf_1 changed the resolve time at ss by 0.03 ns.
+- Each output is loaded with 5 fF in the testbenches.
+- After IBIAS and PD are released, the preamplifier outputs settle within 2 mV of
+  their common mode in 0.29 us at ss and -20 C, with the 1 pF of the bias source.
+- The preamplifier time constant of 1.8 ns adds to the settling of the DAC in the
+  low half of the clock.

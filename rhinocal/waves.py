@@ -1,0 +1,64 @@
+"""Reading ngspice wrdata tables and the converter's digital outputs in them."""
+
+import numpy as np
+
+
+class WaveError(Exception):
+    pass
+
+
+def read_table(path, needed):
+    """Columns by name from a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as stream:
+            names = stream.readline().split()
+            rows = np.loadtxt(stream, ndmin=2)
+    except OSError as error:
+        raise WaveError(f"cannot read {path}: {error}") from None
+    except ValueError as error:
+        raise WaveError(f"{path}: unreadable number: {error}") from None
+    if not names or names[0] != "time":
+        raise WaveError(f"{path}: no header line starting with 'time'")
+    if rows.shape[0] < 2 or rows.shape[1] != len(names):
+        raise WaveError(f"{path}: {rows.shape[0]} rows of {rows.shape[1]} columns under {len(names)} names")
+    if not np.all(np.isfinite(rows)):
+        raise WaveError(f"{path}: a value is not finite")
+    lowered = [name.lower() for name in names]
+    columns = {"time": rows[:, 0]}
+    for name in needed:
+        if name.lower() not in lowered:
+            raise WaveError(f"{path}: no column {name}")
+        columns[name] = rows[:, lowered.index(name.lower())]
+    if np.any(np.diff(columns["time"]) < 0):
+        raise WaveError(f"{path}: time runs backwards")
+    return columns
+
+
+def edges(time, signal, threshold, rising=True):
+    """Times where the signal crosses the threshold in one direction, by linear interpolation."""
+    above = signal > threshold
+    index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
+    start, stop = signal[index], signal[index + 1]
+    share = (threshold - start) / (stop - start)
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def value_at(time, signal, when):
+    return np.interp(when, time, signal)
+
+
+def codes(columns, threshold, bits=10, delay=15e-9):
+    """(times of VALID rising, output codes read a little after each)."""
+    valid = edges(columns["time"], columns["v(valid)"], threshold)
+    found = []
+    for moment in valid:
+        code = 0
+        for bit in range(bits):
+            if value_at(columns["time"], columns[f"v(dout{bit})"], moment + delay) > threshold:
+                code |= 1 << bit
+        found.append(code)
+    return valid, np.array(found, dtype=int)
+
+
+def code_columns(bits=10):
+    return ["v(valid)", *(f"v(dout{bit})" for bit in range(bits))]

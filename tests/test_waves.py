@@ -1,0 +1,38 @@
+import numpy as np
+import pytest
+
+from rhinocal.waves import WaveError, code_columns, codes, edges, read_table
+from synthetic import SUPPLY, converter_waves
+
+
+def test_codes_read_back_in_bit_order(tmp_path):
+    found = [0, 1, 2, 512, 1023, 496, 465, 527]
+    converter_waves(tmp_path / "w.txt", found, np.zeros(len(found)))
+    columns = read_table(tmp_path / "w.txt", code_columns())
+    times, read = codes(columns, SUPPLY / 2)
+    assert read.tolist() == found
+    assert times[0] == pytest.approx(3e-6, abs=2e-9)
+
+
+def test_edges_by_direction():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    signal = np.array([0.0, 2.0, 2.0, 0.0, 0.0])
+    assert edges(time, signal, 1.0).tolist() == [0.5]
+    assert edges(time, signal, 1.0, rising=False).tolist() == [2.5]
+
+
+def test_missing_column_fails(tmp_path):
+    converter_waves(tmp_path / "w.txt", [1, 2, 3], [0, 0, 0])
+    with pytest.raises(WaveError, match="no column"):
+        read_table(tmp_path / "w.txt", ["v(nothere)"])
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(WaveError, match="cannot read"):
+        read_table(tmp_path / "absent.txt", [])
+
+
+def test_garbled_file_fails():
+    from pathlib import Path
+    with pytest.raises(WaveError):
+        read_table(Path(__file__).parent / "cases" / "garbled_waves.txt", ["v(valid)"])

@@ -1,0 +1,24 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {VREF units, met3 bottom plate on VREF and capm top plate on VSSA} -120 -180 0 0 0.3 0.3 {}
+T {VDDA units in cap2m, stacked over the VREF units and sharing the VSSA met4 plate} 260 -180 0 0 0.3 0.3 {}
+T {28 units of 1.82 pF on each supply, the largest the kit allows (30 x 30 um)} -120 -140 0 0 0.3 0.3 {}
+C {iopin.sym} -300 -60 0 0 {name=p1 lab=VDDA}
+C {iopin.sym} -300 -20 0 0 {name=p2 lab=VSSA}
+C {iopin.sym} -300 20 0 0 {name=p3 lab=VREF}
+C {iopin.sym} -300 60 0 0 {name=p4 lab=VCCD}
+C {iopin.sym} -300 100 0 0 {name=p5 lab=VSSD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CREF[27:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=VREF}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 400 0 0 0 {name=CVDD[27:0] model=cap_mim_m3_2 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 -30 0 0 {name=l3 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 400 30 0 0 {name=l4 sig_type=std_logic lab=VSSA}
+T {VCCD units: without them the bench's 2 nH on VCCD rings at several GHz with every buffer edge} 800 -180 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CVCCD[11:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 -30 0 0 {name=l5 sig_type=std_logic lab=VSSD}
+C {lab_pin.sym} 800 30 0 0 {name=l6 sig_type=std_logic lab=VCCD}
