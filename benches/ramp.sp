@@ -1,8 +1,8 @@
 rhinocal-adc ramp: calibration at enable, then 16 conversions of a slow ramp across codes 465, 496 and 527
 
 .param vdd=1.8 vccd=1.8 vref=1.2 vcm=0.9
-.param lsb=2.32m
-.param t_en=0.5u t_off=1 t_ramp0=33.5u t_ramp1=50.5u
+.param lsb=2.29m
+.param t_en=0.51u t_off=1 t_ramp0=33.5u t_ramp1=50.5u
 
 .include ../spice/adc_core.spice
 .model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/adc_ctl.vvp"] delay=10p
@@ -13,10 +13,11 @@ rhinocal-adc ramp: calibration at enable, then 16 conversions of a slow ramp acr
 vclk clk_src 0 pulse(0 {vccd} 0 1n 1n 30.25n 62.5n)
 rclk clk_src CLK 50
 
-* ramp input, 68 LSB in 17 us around zero, held during calibration
-vinp vinp_src 0 pwl(0 {vcm-17*lsb} {t_ramp0} {vcm-17*lsb} {t_ramp1} {vcm+17*lsb})
+* ramp input, 80 LSB in 17 us around zero, held during calibration, so the
+* 16 samples run from about code 458 to 529
+vinp vinp_src 0 pwl(0 {vcm-20*lsb} {t_ramp0} {vcm-20*lsb} {t_ramp1} {vcm+20*lsb})
 rinp vinp_src VINP 500
-vinn vinn_src 0 pwl(0 {vcm+17*lsb} {t_ramp0} {vcm+17*lsb} {t_ramp1} {vcm-17*lsb})
+vinn vinn_src 0 pwl(0 {vcm+20*lsb} {t_ramp0} {vcm+20*lsb} {t_ramp1} {vcm-20*lsb})
 rinn vinn_src VINN 500
 
 .save v(vinp_src) v(vinn_src) v(SAMPLE_CTL) v(VALID) v(CAL_DONE) v(DOUT0) v(DOUT1) v(DOUT2) v(DOUT3) v(DOUT4)

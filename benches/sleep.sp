@@ -2,7 +2,7 @@ rhinocal-adc sleep: EN and the clock stop in the middle of a conversion, then th
 
 .param vdd=1.8 vccd=1.8 vref=1.2 vcm=0.9
 * weights preset by the bench wrapper; EN falls in cycle 8 of the second conversion
-.param t_en=0.5u t_off=2.3u
+.param t_en=0.51u t_off=2.3u
 
 .include ../spice/adc_core.spice
 .model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/adc_ctl_wake.vvp"] delay=10p

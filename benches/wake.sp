@@ -8,8 +8,8 @@ rhinocal-adc wake: weights preset by the bench wrapper, asleep, then EN
 .include controller.inc
 .include sources.inc
 
-* the host starts the clock with EN
-vclk clk_src 0 pulse(0 {vccd} {t_en} 1n 1n 30.25n 62.5n)
+* the host starts the clock 10 ns after EN
+vclk clk_src 0 pulse(0 {vccd} {t_en+10n} 1n 1n 30.25n 62.5n)
 rclk clk_src CLK 50
 
 * a steady input 150 LSB above mid-scale
