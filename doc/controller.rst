@@ -66,7 +66,7 @@ Calibration
 -----------
 
 A calibration measures CE with 4K searches and then T1 to T31 with 2K searches
-each, where K is the parameter CAL_REPEATS (4 by default, 1 to 7 accepted). One
+each, where K is the parameter CAL_REPEATS (7 by default, 1 to 7 accepted). One
 measurement takes 8 cycles.
 
 ====== ==========================================================================
@@ -108,8 +108,13 @@ CAL_REPEATS Cycles Time
 7           3700   231.25 us
 =========== ====== ========
 
-The specification allows 256 us. Transistor benches run K = 1, and the logic bench
-and the model the default.
+The specification allows 256 us. The default is 7 rather than 4 because, with
+comparator noise at its 0.6 mV limit, 4 repeats leave each weight 0.12 unit rms
+from its true value, so an element at 31.1 units rounds to 32 often enough that
+about 3% of calibrations keep one wrong weight. At 7 repeats the scatter is 0.09
+unit rms and 0.05% of calibrations are affected (``scripts/calibration_noise_mc.py``,
+seed 7). Transistor benches run K = 1, and the logic bench and the model the
+default.
 
 Modes
 -----
@@ -216,11 +221,11 @@ of the array in use. The bench prints a line for each case, ``failures = N`` and
 ``cal_time_us = X`` (EN rise to CAL_DONE).
 
 =========================================== ====== =================================================
-Case                                        Result Figures at K = 4
+Case                                        Result Figures at K = 7
 =========================================== ====== =================================================
-1 ideal array, 24 calibrations              pass   mean raw error +0.030 unit, every whole weight 31
-2 offset +8 mV, spread array, 32 runs       pass   mean raw error +0.020 unit, CAL_ERR low
-2 offset -8 mV, spread array, 32 runs       pass   mean raw error -0.002 unit, CAL_ERR low
+1 ideal array, 24 calibrations              pass   mean raw error -0.004 unit, every whole weight 31
+2 offset +8 mV, spread array, 32 runs       pass   mean raw error -0.003 unit, CAL_ERR low
+2 offset -8 mV, spread array, 32 runs       pass   mean raw error +0.021 unit, CAL_ERR low
 5 ramp over the whole range                 pass   3976 codes, worst error 1 code
 3a EN low 60 us into a first calibration    pass   full calibration after the next EN rise
 3b EN low in conversion cycle 0             pass   no VALID, first VALID on the 20th edge
@@ -235,13 +240,14 @@ Case                                        Result Figures at K = 4
 
 The spread array has elements of 30.6, 30.7, 30.8, 31.2, 31.3 and 31.4 units, and
 the ramp and mode cases use an array with four elements of 30 units, so that a
-wrong element order would move codes. The bench prints ``cal_time_us = 132.25``.
+wrong element order would move codes. The bench prints ``cal_time_us = 231.25``.
 
 One calibration at K = 4 with 0.6 mV of comparator noise scatters each raw weight
 by about 0.12 unit rms, and the mean of the 31 weights by about 0.07 unit rms, most
 of it through the shared CE reading. The worst single weight seen in 88 runs was
-0.475 unit from its true value. A bound of 1/16 unit on each weight therefore
-cannot hold at K = 4, and the bench applies it to the mean over many calibrations,
+0.475 unit from its true value, and at K = 7 the worst seen was 0.375 unit. A bound
+of 1/16 unit on each weight therefore cannot hold for one calibration, and the
+bench applies it to the mean over many calibrations,
 where it catches a missing quarter-unit correction (about -0.5 unit) or a clipped
 polarity. The same bench passes at K = 3, 5, 6 and 7. At K = 1 and 2 every mode
 case passes and case 1 fails on its statistics alone, as expected.

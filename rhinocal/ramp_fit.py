@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .waves import WaveError, code_columns, codes, edges, read_table, value_at
+from .waves import WaveError, code_columns, codes, edges, read_table, run_post, value_at
 
 CONVERSIONS = 16
 MID_CODE = 496
@@ -56,9 +56,4 @@ def main(folder, supply):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: python3 -m rhinocal.ramp_fit RUN_FOLDER LOGIC_SUPPLY_V")
-    try:
-        main(sys.argv[1], float(sys.argv[2]))
-    except WaveError as error:
-        sys.exit(f"ramp_fit: {error}")
+    run_post(main, "ramp_fit", sys.argv)

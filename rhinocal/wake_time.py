@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .waves import WaveError, code_columns, codes, edges, read_table
+from .waves import WaveError, code_columns, codes, edges, read_table, run_post
 
 SETTLED_CONVERSIONS = 3
 
@@ -39,9 +39,4 @@ def main(folder, supply):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: python3 -m rhinocal.wake_time RUN_FOLDER LOGIC_SUPPLY_V")
-    try:
-        main(sys.argv[1], float(sys.argv[2]))
-    except WaveError as error:
-        sys.exit(f"wake_time: {error}")
+    run_post(main, "wake_time", sys.argv)

@@ -1,5 +1,7 @@
 """Reading ngspice wrdata tables and the converter's digital outputs in them."""
 
+import sys
+
 import numpy as np
 
 
@@ -62,3 +64,13 @@ def codes(columns, threshold, bits=10, delay=15e-9):
 
 def code_columns(bits=10):
     return ["v(valid)", *(f"v(dout{bit})" for bit in range(bits))]
+
+
+def run_post(main, name, argv):
+    """Command line of a bench's post script: RUN_FOLDER LOGIC_SUPPLY_V, and a message with exit 1 on any fault."""
+    if len(argv) != 3:
+        sys.exit(f"usage: python3 -m rhinocal.{name} RUN_FOLDER LOGIC_SUPPLY_V")
+    try:
+        main(argv[1], float(argv[2]))
+    except (WaveError, ValueError) as error:
+        sys.exit(f"{name}: {error}")

@@ -36,3 +36,15 @@ def test_garbled_file_fails():
     from pathlib import Path
     with pytest.raises(WaveError):
         read_table(Path(__file__).parent / "cases" / "garbled_waves.txt", ["v(valid)"])
+
+
+def test_post_usage_and_faults_exit(tmp_path):
+    from rhinocal.waves import run_post
+
+    def main(folder, supply):
+        raise WaveError("nothing here")
+
+    for argv in (["x"], ["x", str(tmp_path), "1.8"], ["x", str(tmp_path), "volts"]):
+        with pytest.raises(SystemExit) as stop:
+            run_post(main, "test", argv)
+        assert stop.value.code != 0

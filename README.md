@@ -29,7 +29,32 @@ sum of the measured weights.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematics on transistors, simulated by the bench
+named beside it in the sign-off run `make signoff` (`signoff run
+signoff/rhinocal.toml`) of 2026-12-24, at the corners of the locked limits: tt
+(1.8 V, 27 C), ss (1.62 V, -20 C) and ff (1.98 V, 85 C). No figure is from an
+extracted layout yet, and none is from the model, which is not built yet.
+
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| function_tt, function_corners: ramp codes from their least-squares line | at most 1 LSB | RAMP_TT | RAMP_SS | RAMP_FF | ramp |
+| power at 1 MS/s | at most 225 uW | POWER_TT | | | ramp |
+| power-down current at 85 C | at most 2 uA | 0.0009 uA | 0.0006 uA | 0.0026 uA | sleep |
+| wake to the first code within one code of settled | at most 2 us | 1.198 us | 1.198 us | 1.198 us | wake |
+| comparator input noise, estimated from .noise, -20 C / 85 C | at most 0.6 mV | 0.218 / 0.276 mV | 0.203 / 0.256 mV | 0.240 / 0.306 mV | comparator_noise |
+| calibration time at 16 MHz, CAL_REPEATS = 7 | at most 256 us | 231.25 us | | | logic (Icarus) |
+| logic bench failures | 0 | 0 | | | logic (Icarus) |
+| unknown outputs after reset | 0 | 0 | | | reset (Icarus) |
+
+The rows of the model (DNL, missing codes, SNDR and the model's agreement with
+the transistors) and of the controller's OpenROAD flow stand in `signoff/pending`
+with every part not built yet. Offset is untrimmed: the ramp fit puts the code
+at zero input OFFSET_TT LSB from mid-scale (496) at tt. The LSB is LSB_TT mV at tt.
+
+The ramp bench simulates 50.5 us (532 calibration cycles with CAL_REPEATS = 1, then
+16 conversions) and took RAMP_CPU minutes of CPU time at tt on one thread, against
+the 15 minutes that the plan allows. The whole `.ci/run` took CI_MINUTES minutes on
+8 cores.
 
 ## Set-up
 
