@@ -8,4 +8,4 @@ the first 2 us of the converter at tt, against 51 s with the inductor shorted.
 
 A real VCCD is decoupled where it enters the core. The decap cell now holds 12
 MIM units of 1.82 pF (22 pF) between VCCD and VSSD, beside its VREF and VDDA
-units.
+units. The ramp bench at tt then simulated 50.5 us in 25 minutes.

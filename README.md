@@ -37,8 +37,8 @@ extracted layout yet, and none is from the model, which is not built yet.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| function_tt, function_corners: ramp codes from their least-squares line | at most 1 LSB | RAMP_TT | RAMP_SS | RAMP_FF | ramp |
-| power at 1 MS/s | at most 225 uW | POWER_TT | | | ramp |
+| function_tt, function_corners: ramp codes from their least-squares line | at most 1 LSB | 0.37 LSB | 0.49 LSB | 0.44 LSB | ramp |
+| power at 1 MS/s | at most 225 uW | 53.4 uW | | | ramp |
 | power-down current at 85 C | at most 2 uA | 0.0009 uA | 0.0006 uA | 0.0026 uA | sleep |
 | wake to the first code within one code of settled | at most 2 us | 1.198 us | 1.198 us | 1.198 us | wake |
 | comparator input noise, estimated from .noise, -20 C / 85 C | at most 0.6 mV | 0.218 / 0.276 mV | 0.203 / 0.256 mV | 0.240 / 0.306 mV | comparator_noise |
@@ -49,12 +49,13 @@ extracted layout yet, and none is from the model, which is not built yet.
 The rows of the model (DNL, missing codes, SNDR and the model's agreement with
 the transistors) and of the controller's OpenROAD flow stand in `signoff/pending`
 with every part not built yet. Offset is untrimmed: the ramp fit puts the code
-at zero input OFFSET_TT LSB from mid-scale (496) at tt. The LSB is LSB_TT mV at tt.
+at zero input -0.42 LSB from mid-scale (496) at tt. The LSB is 2.308 mV at tt.
 
 The ramp bench simulates 50.5 us (532 calibration cycles with CAL_REPEATS = 1, then
-16 conversions) and took RAMP_CPU minutes of CPU time at tt on one thread, against
-the 15 minutes that the plan allows. The whole `.ci/run` took CI_MINUTES minutes on
-8 cores.
+16 conversions from code 459 to 529). At tt it took 25 minutes on one thread in a
+`signoff sim` run alone, and 32 minutes beside the ss and ff runs in the sign-off run, against the 15
+minutes that the plan allows (listed in `signoff/pending`). The whole `.ci/run` took
+39 minutes on 8 cores, 37 of them in the spec check.
 
 ## Set-up
 
