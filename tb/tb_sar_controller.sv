@@ -273,11 +273,8 @@ module tb_sar_controller;
     cycles(2);
   endtask
 
-  // raise EN 1 ns after a rising edge and wait for CAL_DONE, counting edges
-  task automatic enable_and_calibrate(output int edges, output int pulses);
-    @(posedge clk);
-    #1;
-    en = 1'b1;
+  // wait for CAL_DONE, counting rising edges and CM_EN pulses on the way
+  task automatic count_to_cal_done(output int edges, output int pulses);
     pulses = cm_pulses;
     edges = 0;
     while (!cal_done && edges < CAL_CYCLES + 100) begin
@@ -286,6 +283,14 @@ module tb_sar_controller;
       edges++;
     end
     pulses = cm_pulses - pulses;
+  endtask
+
+  // raise EN 1 ns after a rising edge and wait for CAL_DONE
+  task automatic enable_and_calibrate(output int edges, output int pulses);
+    @(posedge clk);
+    #1;
+    en = 1'b1;
+    count_to_cal_done(edges, pulses);
   endtask
 
   // rising edges from EN to the first VALID
@@ -543,14 +548,7 @@ module tb_sar_controller;
     baseline = commits;
     en = 1'b1;
     clock_on = 1'b1;
-    pulses = cm_pulses;
-    edges = 0;
-    while (!cal_done && edges < CAL_CYCLES + 100) begin
-      @(posedge clk);
-      #0.5;
-      edges++;
-    end
-    pulses = cm_pulses - pulses;
+    count_to_cal_done(edges, pulses);
     compare_weights();
     report("case 4a EN and CLK stopped during calibration",
            cal_done && edges == CAL_CYCLES && pulses == CAL_MEASUREMENTS &&
