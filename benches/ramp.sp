@@ -1,7 +1,9 @@
 rhinocal-adc ramp: calibration at enable, then 16 conversions of a slow ramp across codes 465, 496 and 527
 
 .param vdd=1.8 vccd=1.8 vref=1.2 vcm=0.9
+* lsb sets the ramp's span only; it is near the 2.31 mV LSB that the ramp fit gives at tt
 .param lsb=2.29m
+* EN rises 9 ns after a rising clock edge (the edge at 500 ns would race the synchroniser)
 .param t_en=0.51u t_off=1 t_ramp0=33.5u t_ramp1=50.5u
 
 .include ../spice/adc_core.spice

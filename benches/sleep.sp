@@ -1,7 +1,8 @@
 rhinocal-adc sleep: EN and the clock stop in the middle of a conversion, then the analog current
 
 .param vdd=1.8 vccd=1.8 vref=1.2 vcm=0.9
-* weights preset by the bench wrapper; EN falls in cycle 8 of the second conversion
+* weights preset by the bench wrapper; EN falls in cycle 8 of the second conversion;
+* EN rises 9 ns after a rising clock edge, not on the one at 500 ns
 .param t_en=0.51u t_off=2.3u
 
 .include ../spice/adc_core.spice

@@ -52,10 +52,11 @@ with every part not built yet. Offset is untrimmed: the ramp fit puts the code
 at zero input -0.42 LSB from mid-scale (496) at tt. The LSB is 2.308 mV at tt.
 
 The ramp bench simulates 50.5 us (532 calibration cycles with CAL_REPEATS = 1, then
-16 conversions from code 459 to 529). At tt it took 25 minutes on one thread in a
-`signoff sim` run alone, and 32 minutes beside the ss and ff runs in the sign-off run, against the 15
-minutes that the plan allows (listed in `signoff/pending`). The whole `.ci/run` took
-39 minutes on 8 cores, 37 of them in the spec check.
+16 conversions from code 459 to 529). In the fresh-clone `.ci/run` of 2026-12-24 that
+made the table, it took 20 minutes at tt on one thread beside the ss and ff runs,
+against the 15 minutes that the plan allows (listed in `signoff/pending`), and the
+whole `.ci/run` took 23 minutes on 8 cores, 21 of them in the spec check. An earlier
+fresh-clone run of the same benches took 32 minutes at tt and 39 minutes in all.
 
 ## Set-up
 
