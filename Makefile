@@ -3,8 +3,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/rhinocal.toml
 PYTHON ?= python3
+JOBS ?= $(shell nproc)
 
-.PHONY: all netlists typ corners array model datasheet test signoff pending clean
+.PHONY: all netlists typ corners crossings model datasheet test signoff pending clean
 
 all: netlists rtl
 
@@ -19,23 +20,24 @@ xschem/cdac.sch: xschem/cdac_gen.py
 	$(PYTHON) $< > $@
 
 include rtl/logic.mk
+include layout/array.mk
 
-typ: netlists rtl
+typ: netlists rtl array
 	signoff sim $(CONFIG) ramp --corner tt
 
-corners: netlists rtl
-	for corner in tt ss ff; do \
-	  for bench in ramp sleep wake; do signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; \
-	done
+# each corner and mismatch sample on its own core, outside CI
+corners: netlists rtl array
+	signoff sim sweeps/corners.toml ramp sleep wake --corner tt,ss,ff --samples 4 -j $(JOBS) --out build/corners
 
-array model datasheet:
+model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 test: netlists rtl
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory logic-bench reset-test
 
-signoff: netlists rtl
+signoff: netlists rtl array
+	signoff run signoff/cdac.toml
 	signoff run $(CONFIG)
 
 pending:

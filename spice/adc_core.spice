@@ -1,6 +1,7 @@
 * rhinocal-adc analog core, both sides
-* wire loads are estimates for a 32 by 32 array of 10 fF units at about 6 um pitch,
-* about 200 um square, with the drivers in a row along one edge
+* the arrays come from the extracted layout, with their top-plate and line wiring;
+* the remaining wire loads are estimates for the nets between the drawn array, the
+* drivers in a row along one edge and the other blocks, which are not drawn yet
 
 .subckt adc_core VDDA VSSA VCCD VSSD VREF VCM IBIAS VINP VINN CLK CLK_CTL SAMPLE_CTL COMP_CLK_CTL CM_EN PD COMP_OUT
 + DP0 DP1 DP2 DP3 DP4 DP5 DP6 DP7 DP8 DP9 DP10 DP11 DP12 DP13 DP14 DP15 DP16 DP17 DP18 DP19
@@ -113,89 +114,6 @@ xdn34 VDDA VSSA VREF DN34 BN34 dac_driver
 xdn35 VDDA VSSA VREF DN35 BN35 dac_driver
 xdn36 VDDA VSSA VREF DN36 BN36 dac_driver
 xdn37 VDDA VSSA VREF DN37 BN37 dac_driver
-
-* top-plate wiring: met4 routing over the array and the shield, about 2 mm at 0.12 fF/um
-cwtopp TOPP VSSA 250f
-cwtopn TOPN VSSA 250f
-
-* element lines on met3: a thermometer element's 31 units lie scattered over the
-* array, about 600 um of wire at 0.06 fF/um; the shorter binary, BT and CE lines get half
-cwbp0 BP0 VSSA 36f
-cwbp1 BP1 VSSA 36f
-cwbp2 BP2 VSSA 36f
-cwbp3 BP3 VSSA 36f
-cwbp4 BP4 VSSA 36f
-cwbp5 BP5 VSSA 36f
-cwbp6 BP6 VSSA 36f
-cwbp7 BP7 VSSA 36f
-cwbp8 BP8 VSSA 36f
-cwbp9 BP9 VSSA 36f
-cwbp10 BP10 VSSA 36f
-cwbp11 BP11 VSSA 36f
-cwbp12 BP12 VSSA 36f
-cwbp13 BP13 VSSA 36f
-cwbp14 BP14 VSSA 36f
-cwbp15 BP15 VSSA 36f
-cwbp16 BP16 VSSA 36f
-cwbp17 BP17 VSSA 36f
-cwbp18 BP18 VSSA 36f
-cwbp19 BP19 VSSA 36f
-cwbp20 BP20 VSSA 36f
-cwbp21 BP21 VSSA 36f
-cwbp22 BP22 VSSA 36f
-cwbp23 BP23 VSSA 36f
-cwbp24 BP24 VSSA 36f
-cwbp25 BP25 VSSA 36f
-cwbp26 BP26 VSSA 36f
-cwbp27 BP27 VSSA 36f
-cwbp28 BP28 VSSA 36f
-cwbp29 BP29 VSSA 36f
-cwbp30 BP30 VSSA 36f
-cwbp31 BP31 VSSA 18f
-cwbp32 BP32 VSSA 18f
-cwbp33 BP33 VSSA 18f
-cwbp34 BP34 VSSA 18f
-cwbp35 BP35 VSSA 18f
-cwbp36 BP36 VSSA 18f
-cwbp37 BP37 VSSA 18f
-cwbn0 BN0 VSSA 36f
-cwbn1 BN1 VSSA 36f
-cwbn2 BN2 VSSA 36f
-cwbn3 BN3 VSSA 36f
-cwbn4 BN4 VSSA 36f
-cwbn5 BN5 VSSA 36f
-cwbn6 BN6 VSSA 36f
-cwbn7 BN7 VSSA 36f
-cwbn8 BN8 VSSA 36f
-cwbn9 BN9 VSSA 36f
-cwbn10 BN10 VSSA 36f
-cwbn11 BN11 VSSA 36f
-cwbn12 BN12 VSSA 36f
-cwbn13 BN13 VSSA 36f
-cwbn14 BN14 VSSA 36f
-cwbn15 BN15 VSSA 36f
-cwbn16 BN16 VSSA 36f
-cwbn17 BN17 VSSA 36f
-cwbn18 BN18 VSSA 36f
-cwbn19 BN19 VSSA 36f
-cwbn20 BN20 VSSA 36f
-cwbn21 BN21 VSSA 36f
-cwbn22 BN22 VSSA 36f
-cwbn23 BN23 VSSA 36f
-cwbn24 BN24 VSSA 36f
-cwbn25 BN25 VSSA 36f
-cwbn26 BN26 VSSA 36f
-cwbn27 BN27 VSSA 36f
-cwbn28 BN28 VSSA 36f
-cwbn29 BN29 VSSA 36f
-cwbn30 BN30 VSSA 36f
-cwbn31 BN31 VSSA 18f
-cwbn32 BN32 VSSA 18f
-cwbn33 BN33 VSSA 18f
-cwbn34 BN34 VSSA 18f
-cwbn35 BN35 VSSA 18f
-cwbn36 BN36 VSSA 18f
-cwbn37 BN37 VSSA 18f
 
 * reference rail along the 76 drivers, about 400 um of wide met2 and met3
 cwvref VREF VSSA 80f
