@@ -10,7 +10,7 @@ C {ipin.sym} -600 80 0 0 {name=p3 lab=CM_EN}
 C {iopin.sym} -600 120 0 0 {name=p4 lab=TOPP}
 C {iopin.sym} -600 160 0 0 {name=p5 lab=TOPN}
 C {iopin.sym} -600 200 0 0 {name=p6 lab=VCM}
-T {Gate driver as in bootstrap_switch, with its input on VCM. The switches get about VDDA of gate drive, and stay} -600 -300 0 0 0.25 0.25 {}
+T {Gate driver as in bootstrap_switch, with its input on VCM. The switches get 0.7 to 0.8 VDDA of gate drive, and stay} -600 -300 0 0 0.25 0.25 {}
 T {strongly off with the gate at VSSA, because every terminal sits at 0.3 V or more.} -600 -260 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} -300 -100 0 0 {name=M1 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} -280 -130 0 1 {name=l1 sig_type=std_logic lab=VDDA}
@@ -32,10 +32,10 @@ C {lab_pin.sym} -80 -30 0 1 {name=l13 sig_type=std_logic lab=en_d}
 C {lab_pin.sym} -80 30 0 1 {name=l14 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} -120 0 0 0 {name=l15 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} -80 0 0 1 {name=l16 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=CBOOST model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=CBOOST model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 270 0 0 {name=l17 sig_type=std_logic lab=cap_top}
 C {lab_pin.sym} 0 330 0 0 {name=l18 sig_type=std_logic lab=cap_bot}
-T {0.4 pF} 60 340 0 0 0.2 0.2 {}
+T {60 fF, so a plate at 0.3 V under a gate at VCM plus the boost sees at most 1.98 V} 60 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=M3 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l19 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 20 -70 0 1 {name=l20 sig_type=std_logic lab=cap_top}
@@ -45,7 +45,7 @@ T {well on cap_top} 60 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=M4 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l23 sig_type=std_logic lab=cap_bot}
 C {lab_pin.sym} 20 530 0 1 {name=l24 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} -20 500 0 0 {name=l25 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} -20 500 0 0 {name=l25 sig_type=std_logic lab=en_c}
 C {lab_pin.sym} 20 500 0 1 {name=l26 sig_type=std_logic lab=VSSA}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 -100 0 0 {name=M5 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 1 {name=l27 sig_type=std_logic lab=cap_top}
@@ -57,7 +57,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 300 500 0 0 {name=M6 W=1 L=0.15 nf=1 mult=1 ad="'
 C {lab_pin.sym} 320 470 0 1 {name=l31 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 320 530 0 1 {name=l32 sig_type=std_logic lab=cap_bot}
 C {lab_pin.sym} 280 500 0 0 {name=l33 sig_type=std_logic lab=boot}
-C {lab_pin.sym} 320 500 0 1 {name=l34 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 320 500 0 1 {name=l34 sig_type=std_logic lab=cap_bot}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=M7 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -130 0 1 {name=l35 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 620 -70 0 1 {name=l36 sig_type=std_logic lab=pgate}
@@ -67,42 +67,53 @@ C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M8 W=0.42 L=0.15 nf=1 mult=1 ad="
 C {lab_pin.sym} 620 -30 0 1 {name=l39 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 620 30 0 1 {name=l40 sig_type=std_logic lab=cap_bot}
 C {lab_pin.sym} 580 0 0 0 {name=l41 sig_type=std_logic lab=boot}
-C {lab_pin.sym} 620 0 0 1 {name=l42 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 620 0 0 1 {name=l42 sig_type=std_logic lab=cap_bot}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M9 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l43 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 820 30 0 1 {name=l44 sig_type=std_logic lab=cap_bot}
 C {lab_pin.sym} 780 0 0 0 {name=l45 sig_type=std_logic lab=en_d}
 C {lab_pin.sym} 820 0 0 1 {name=l46 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=M10 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=M10 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 270 0 1 {name=l47 sig_type=std_logic lab=boot}
 C {lab_pin.sym} 920 330 0 1 {name=l48 sig_type=std_logic lab=casc}
 C {lab_pin.sym} 880 300 0 0 {name=l49 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 920 300 0 1 {name=l50 sig_type=std_logic lab=VSSA}
-T {cascode} 960 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=M11 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 300 0 1 {name=l50 sig_type=std_logic lab=casc}
+T {cascode in its own p-well on casc} 960 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=M11 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 370 0 1 {name=l51 sig_type=std_logic lab=casc}
 C {lab_pin.sym} 920 430 0 1 {name=l52 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 880 400 0 0 {name=l53 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 920 400 0 1 {name=l54 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 300 0 0 {name=M12 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 300 0 0 {name=M12 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 1 {name=l55 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1220 330 0 1 {name=l56 sig_type=std_logic lab=casc}
 C {lab_pin.sym} 1180 300 0 0 {name=l57 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 1220 300 0 1 {name=l58 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MP W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MP W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l59 sig_type=std_logic lab=TOPP}
 C {lab_pin.sym} 1520 30 0 1 {name=l60 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 1480 0 0 0 {name=l61 sig_type=std_logic lab=boot}
-C {lab_pin.sym} 1520 0 0 1 {name=l62 sig_type=std_logic lab=VSSA}
-T {each plate to VCM} 1560 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=MN W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 0 0 1 {name=l62 sig_type=std_logic lab=cap_bot}
+T {each plate to VCM, p-well on cap_bot} 1560 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=MN W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 170 0 1 {name=l63 sig_type=std_logic lab=TOPN}
 C {lab_pin.sym} 1520 230 0 1 {name=l64 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 1480 200 0 0 {name=l65 sig_type=std_logic lab=boot}
-C {lab_pin.sym} 1520 200 0 1 {name=l66 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=MD W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 200 0 1 {name=l66 sig_type=std_logic lab=cap_bot}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=MD W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 370 0 1 {name=l67 sig_type=std_logic lab=TOPP}
 C {lab_pin.sym} 1520 430 0 1 {name=l68 sig_type=std_logic lab=TOPN}
 C {lab_pin.sym} 1480 400 0 0 {name=l69 sig_type=std_logic lab=boot}
-C {lab_pin.sym} 1520 400 0 1 {name=l70 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 1520 400 0 1 {name=l70 sig_type=std_logic lab=cap_bot}
 T {plate to plate, sets the differential time constant} 1560 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1300 -100 0 0 {name=M15 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 1320 -130 0 1 {name=l71 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1320 -70 0 1 {name=l72 sig_type=std_logic lab=en_c}
+C {lab_pin.sym} 1280 -100 0 0 {name=l73 sig_type=std_logic lab=en_d}
+C {lab_pin.sym} 1320 -100 0 1 {name=l74 sig_type=std_logic lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=M16 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 -30 0 1 {name=l75 sig_type=std_logic lab=en_c}
+C {lab_pin.sym} 1320 30 0 1 {name=l76 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 1280 0 0 0 {name=l77 sig_type=std_logic lab=en_d}
+C {lab_pin.sym} 1320 0 0 1 {name=l78 sig_type=std_logic lab=VSSA}
+T {en_c grounds cap_bot only after boot has fallen} 1160 40 0 0 0.2 0.2 {}
