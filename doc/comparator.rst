@@ -87,22 +87,27 @@ Results
 
 All figures are from the schematic. Noise comes from
 ``signoff sim signoff/rhinocal.toml comparator_noise --corner C`` (the row's
-temperatures -20 and 85 C, and ``--at temp=27`` at tt). The transient figures come
-from ``benches/blocks/comparator_tran.sp``, run by ``signoff sim`` through a
-configuration that includes signoff/rhinocal.limits.toml and lists that deck as
-bench comparator_tran. That bench is not part of sign-off.
+temperatures -20 and 85 C, and ``--at temp=27`` at tt). The offset comes from
+``signoff sim signoff/rhinocal.toml comparator_offset --corner tt`` (16 samples,
+seeds 1 to 16). The
+transient figures come from ``benches/blocks/comparator_tran.sp``, run by
+``signoff sim`` through a configuration that includes signoff/rhinocal.limits.toml
+and lists that deck as bench comparator_tran. That bench is not part of sign-off.
 
 =========================================== =========== ================================
 Figure                                      Value       Corner
 =========================================== =========== ================================
-Input-referred noise (noise_mv)             0.218 mV    tt, 1.8 V, -20 C
-                                            0.244 mV    tt, 1.8 V, 27 C
-                                            0.276 mV    tt, 1.8 V, 85 C
-                                            0.203 mV    ss, 1.62 V, -20 C
-                                            0.256 mV    ss, 1.62 V, 85 C
-                                            0.240 mV    ff, 1.98 V, -20 C
-                                            0.306 mV    ff, 1.98 V, 85 C
+Input-referred noise (noise_mv)             0.150 mV    tt, 1.8 V, -20 C
+                                            0.176 mV    tt, 1.8 V, 27 C
+                                            0.207 mV    tt, 1.8 V, 85 C
+                                            0.136 mV    ss, 1.62 V, -20 C
+                                            0.187 mV    ss, 1.62 V, 85 C
+                                            0.168 mV    ff, 1.98 V, -20 C
+                                            0.233 mV    ff, 1.98 V, 85 C
 Preamplifier gain                           9.3 to 12.8 all of the above
+Offset, sigma of 16 samples (offset_mv)     2.47 mV     tt, 1.8 V, 27 C
+Offset, mean of 16 samples                  -1.51 mV    tt, 1.8 V, 27 C
+Offset without mismatch                     -0.003 mV   tt, 1.8 V, 27 C
 Resolve time, 1.15 mV after a decision of   0.70 ns     ss, 1.62 V, -20 C
 the other sign (resolve_ns)                 0.39 ns     tt, 1.8 V, 27 C
                                             0.29 ns     ff, 1.98 V, 85 C
@@ -124,25 +129,63 @@ Noise estimate
 --------------
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so
-noise_mv is an estimate from .noise in two parts. The first is the total noise at
-the preamplifier outputs from 1 kHz to 10 GHz, divided by the gain at 1 kHz, with CLK
-low so that the latch loads the preamplifier as it does just before the strobe. The
-second is the noise that the latch input pair adds while it integrates, which .noise
-cannot represent. It is 4kT over the integral of gm dt of that pair from the CLK edge
-until the common mode of the integration nodes has fallen by 0.45 V, and came to
-0.73 to 1.09 mV rms at the latch gates at the corners (transient runs of the
-schematic, taking the channel noise factor as 1). The bench takes 2 mV and divides
-it by the preamplifier gain, so the latch term is about 0.2 mV and the figure is
-pessimistic. The reasons for holding CLK low are in
+noise_mv is an estimate from .noise in two parts that add in power. Both are
+simulated at the corner and temperature of the run.
+
+The first is the total noise at the preamplifier outputs from 1 kHz to 10 GHz,
+divided by the gain at 1 kHz, with CLK low so that the latch loads the preamplifier
+as it does just before the strobe. The reasons for holding CLK low are in
 doc/notes/comparator-noise-bias-point.rst.
+
+The second is the noise of the latch while its input pair integrates. A transient
+strobe measures the integration window T, from CLK at half swing until the common
+mode of the integration nodes (latch_p, latch_n) has fallen by 0.45 V, about one
+threshold, where the cross-coupled nfets turn on. The latch is then frozen halfway
+through that fall: CLK high, the integration nodes held at VDDA - 0.225 V and the
+latch outputs at VDDA, each through 10 ohm that makes no noise. .noise gives the
+spectra of the latch's own devices at the integration nodes, and their sum is
+referred to the latch gates by the gain from the preamplifier outputs at 1 kHz.
+Averaging over the window weights that spectrum by sinc²(πfT). The weighted
+spectrum is integrated from 1 kHz to 1 THz and divided by the preamplifier gain.
+Noise added during regeneration, after the window, is left out.
+
+================== ========== ============ ============ ========== ==========
+Corner             Window     Latch, at    Preamplifier Latch, at  noise_mv
+                   (ps)       its gates    (mV)         the input  (mV)
+                              (mV)                      (mV)
+================== ========== ============ ============ ========== ==========
+tt, 1.8 V, -20 C   45.5       0.577        0.142        0.048      0.150
+tt, 1.8 V, 27 C    47.6       0.636        0.166        0.057      0.176
+tt, 1.8 V, 85 C    49.8       0.709        0.195        0.070      0.207
+ss, 1.62 V, -20 C  99.1       0.534        0.130        0.042      0.136
+ss, 1.62 V, 85 C   105.5      0.671        0.177        0.062      0.187
+ff, 1.98 V, -20 C  25.4       0.627        0.159        0.056      0.168
+ff, 1.98 V, 85 C   28.4       0.774        0.218        0.083      0.233
+================== ========== ============ ============ ========== ==========
+
+A shorter window passes a wider band, so the latch term grows if the window is
+taken to end earlier. At three times its value it would still leave the worst
+figure at 0.33 mV.
 
 Offset
 ------
 
-The offset is not trimmed. Forty mismatch samples (tt_mm) of the preamplifier's DC
-offset gave a sigma of 2.1 mV. The latch input pair adds about 0.6 mV referred to
-the input by the kit's matching of 4/0.15 um devices and the preamplifier gain.
-These were hand runs, and the project has no offset bench for the comparator yet.
+The offset is not trimmed. ``benches/comparator_offset.sp`` finds it for one
+mismatch sample of the kit's models by bisection. Each trial is a transient from
+the operating point with the differential input held at the trial value through
+100 ohm and 10.6 pF on each side, and one strobe. OUTP after the strobe decides
+which half of the bracket is kept. The search first checks both ends at plus and
+minus 50 mV and ends after 14 halvings with a bracket of 6.1 uV. The deck writes
+each trial to ``offset_trials.txt``, and ``rhinocal/offset.py`` prints offset_mv,
+the middle of the tightest bracket (the input INP - INN at which the decision turns
+high). It fails when the decisions do not follow the input, when the offset lies
+outside the range or when the bracket is wider than 20 uV. The 16 samples take
+about 1.6 CPU-minutes. A copy of the deck that starts the SR latch in the other
+state gave the same offsets for the first four samples.
+
+The row comparator_offset holds the sigma over 16 fixed-seed samples at tt to 3 mV,
+so that the 18 mV of calibration headroom is 6 sigma. The samples lie between
+-6.64 and +4.06 mV.
 
 Integration
 -----------

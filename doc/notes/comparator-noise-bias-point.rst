@@ -12,9 +12,17 @@ cross-coupled pair rests at its balanced point with a loop gain above one, where
 AC gain says nothing about the noise of a decision. Holding CLK at VDDA/2 did not
 help, because the integration nodes still sat at 0.12 V.
 
-benches/comparator_noise.sp now holds CLK low. The preamplifier noise is taken at
+benches/comparator_noise.sp holds CLK low for the preamplifier term, which is taken at
 its outputs, where the latch loads it as it does just before the strobe and the bias
 point has no positive feedback. With CLK high the same term was about 4 percent
-lower. The noise of the latch input pair is added as 2 mV at the latch gates divided
-by the preamplifier gain. Transient runs at the corners put 4kT over the integral of
-gm dt of that pair at 1.1 mV or less.
+lower.
+
+The latch was then added as a fixed 2 mV at its gates divided by the preamplifier
+gain, a figure taken from hand transient runs, so part of noise_mv did not come from
+a simulation at the corner and temperature of the run. The bench now freezes the
+latch halfway through its integration, with the integration nodes and the latch
+outputs held through resistors that make no noise, which avoids both the triode
+input pair and the loop gain above one. It weights the .noise spectrum of the latch
+devices by the integration window measured in a transient strobe of the same run.
+This puts 0.53 to 0.77 mV at the latch gates over the corners and temperatures of
+the row (doc/comparator.rst, Noise estimate).
