@@ -21,12 +21,12 @@ C {lab_pin.sym} -180 90 0 1 {name=l6 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} -220 60 0 0 {name=l7 sig_type=std_logic lab=IN}
 C {lab_pin.sym} -180 60 0 1 {name=l8 sig_type=std_logic lab=VSSA}
 T {minimum} -140 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -60 0 0 {name=M3 W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -60 0 0 {name=M3 W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -90 0 1 {name=l9 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 220 -30 0 1 {name=l10 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 180 -60 0 0 {name=l11 sig_type=std_logic lab=in_b}
 C {lab_pin.sym} 220 -60 0 1 {name=l12 sig_type=std_logic lab=VREF}
-T {well on VREF, 3 um settles the 8-element move in 15 ns} 260 -20 0 0 0.2 0.2 {}
+T {well on VREF, only 1.2 V of drive: 8 um settles the 8-element move on the extracted array in 15 ns at ss and cold} 260 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 60 0 0 {name=M4 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 30 0 1 {name=l13 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 220 90 0 1 {name=l14 sig_type=std_logic lab=VSSA}
