@@ -29,6 +29,11 @@ typ: netlists rtl array
 corners: netlists rtl array
 	signoff sim sweeps/corners.toml ramp sleep wake --corner tt,ss,ff --samples 4 -j $(JOBS) --out build/corners
 
+# each block's shortest bench at the crossings of process, temperature, passives and supplies, outside CI
+CROSSINGS := ss_cold_low,ff_hot_low,ss_passives_low,ff_passives_high,vccd_low_vdda_high,vccd_high_vdda_low
+crossings: netlists rtl array
+	signoff sim sweeps/crossings.toml comparator_noise sampling settle sleep wake --corner $(CROSSINGS) -j $(JOBS) --out build/crossings
+
 model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 

@@ -26,68 +26,74 @@ bootstrap_switch
 A bootstrapped nfet samples one input onto one array. While SAMPLE is low, the
 boost capacitor is charged to VDDA and the boot node is held at VSSA. While SAMPLE
 is high, the capacitor sits between VIN and the boot node, so the main switch has a
-gate drive close to VDDA whatever the input. SAMPLE drives only the first inverter,
-and every other gate in the cell is driven at VDDA level, so VCCD may sit below
-VDDA. M12 holds the cascode node at VDDA during track to keep M10 within VIN
-(doc/notes/bootstrap_switch-cascode-stress.rst).
+gate drive of about 0.8 VDDA whatever the input. MS, M6 and M8 sit in an isolated
+p-well over deep n-well (tied to VDDA) with the body on cap_bot, which follows VIN
+in track and is grounded in hold. The threshold of MS then does not move with the
+input, and no terminal of these devices is more than the boost away from its body.
+M10 has a well of its own on casc. SAMPLE drives only the first inverter, and every
+other gate in the cell is driven at VDDA level, so VCCD may sit below VDDA. The
+terminal-voltage fault that led to this arrangement is described in
+doc/notes/bootstrap_switch-terminal-overstress.rst.
 
 ====== ========= ===========================================
 Port   Direction Function
 ====== ========= ===========================================
-VDDA   supply    1.62 to 1.98 V
+VDDA   supply    1.62 to 1.98 V, also the deep n-well
 VSSA   supply    ground
 SAMPLE input     high to track, 2.4 fF
 VIN    inout     input from the 500 ohm source, 0.3 to 1.5 V
 VOUT   inout     array top plate
 ====== ========= ===========================================
 
-======== ============== ========= ===============================================
+======== ============== ========= ==========================================================
 Device   Type           W/L (um)  Reason
-======== ============== ========= ===============================================
-MS       nfet_01v8      6/0.15    main switch, 244 ohm at most with body effect
-CBOOST   cap_mim_m3_1   20 x 20   0.85 pF, gives 98% of VDDA on the boot node
+======== ============== ========= ==========================================================
+MS       nfet_01v8      6/0.15    main switch, 205 ohm at most, body on cap_bot
+CBOOST   cap_mim_m3_1   8 x 8     0.15 pF, boost of 0.8 VDDA keeps MS within 1.98 V
 M1       pfet_01v8_hvt  0.84/0.15 sample_b inverter, the only stage SAMPLE drives
 M2       nfet_01v8      0.42/0.15 sample_b inverter
 M13, M14 pfet hvt, nfet 0.42/0.15 sample_d at VDDA level for M7 and M9
+M15, M16 pfet hvt, nfet 0.42/0.15 sample_c, delays M4 until the boot node has fallen
 M3       pfet_01v8      1/0.15    recharges CBOOST in hold, well on cap_top
 M4       nfet_01v8      1/0.15    grounds the bottom plate in hold
 M5       pfet_01v8_hvt  2/0.15    CBOOST to boot in track, hvt for power-down
-M6       nfet_01v8      2/0.15    VIN to the bottom plate in track
+M6       nfet_01v8      2/0.15    VIN to the bottom plate in track, body on cap_bot
 M7       pfet_01v8      0.42/0.15 holds M5 off in hold
 M8, M9   nfet_01v8      0.42/0.15 turn M5 on and keep its gate within VDDA
-M10      nfet_01v8      1/0.15    cascode, gate on VDDA
-M11      nfet_01v8      1/0.15    boot pull-down
-M12      pfet_01v8_hvt  0.42/0.15 holds the cascode node at VDDA in track
-======== ============== ========= ===============================================
+M10      nfet_01v8      2/0.15    cascode, gate on VDDA, body on casc
+M11      nfet_01v8      0.42/0.5  boot pull-down, weak so casc falls no faster than boot
+M12      pfet_01v8_hvt  1/0.15    holds casc at VDDA in track against the boot edge
+======== ============== ========= ==========================================================
 
-===================================== ============== ======= ================= =================
-Figure                                Value          Limit   Corner            Testbench
-===================================== ============== ======= ================= =================
-on-resistance, VIN 0.3 to 1.5 V       167 to 192 ohm 300 ohm ss, -20 C, 1.62 V bootstrap_ron.sp
-on-resistance, worst                  244 ohm        300 ohm ss, 85 C, 1.62 V  bootstrap_ron.sp
-third harmonic, -1 dBFS at 484.4 kHz  -99.1 dBc      -68 dBc ss, -20 C, 1.62 V bootstrap_sine.sp
-third harmonic, tt                    -80.6 dBc      -68 dBc tt                bootstrap_sine.sp
-third harmonic, worst                 -79.4 dBc      -68 dBc ff, -20 C, 1.98 V bootstrap_sine.sp
-drift of the held value in 656 ns     1 uV at most   0.3 mV  every corner      bootstrap_sine.sp
-gate to source of MS, highest         1.59, 1.95 V   VDDA    1.62 V, 1.98 V    bootstrap_sine.sp
-gate to drain of MS after turn-on     2.18 V                 ff, 85 C, 1.98 V  bootstrap_sine.sp
-drain to source of M10 in track       1.39 V                 every corner      bootstrap_sine.sp
-VDDA power of both switches at 1 MS/s 0.23 uW        15 uW   tt                bootstrap_sine.sp
-VDDA current of both with SAMPLE low  0.24 nA        200 nA  ff, 85 C, 1.98 V  leakage.sp
-===================================== ============== ======= ================= =================
+The figures come from the schematic. ``sampling.sp`` places both switches,
+cm_switch, both arrays with their bottom plates at the mid-scale trial, and the
+comparator at the converter's timing. Conversion 0 samples VCM and ties the plates
+for one cycle, and conversions 1 to 17 sample a -1 dBFS sine of 8 cycles in 17
+conversions (470.6 kHz). ``rhinocal/sampling.py`` reads the held differential at
+each first strobe, fits the harmonics by least squares, and takes the droop from
+2 ns after SAMPLE falls at the switches until the strobe, in LSB of 2.28 mV. The
+runs were made with ``signoff sim build/scratch/sampler.toml sampling --corner
+CORNER`` and are schematic figures.
 
-The sine figures come from two switches on two arrays. The testbench reads 64 held
-values at the end of each hold, and ``sine_fit.py`` takes their spectrum
-(``python3 benches/blocks/sine_fit.py held.txt`` in the run folder, ``--test`` for
-its own check). The third harmonic moves by a few dB between runs and corners. At
-ff, -20 C, 1.98 V a tolerance of reltol 1e-5 instead of 1e-4 moved it by 0.9 dB.
+================================== ======== ======== ======== ============
+Figure                             tt       ss       ff       Limit
+================================== ======== ======== ======== ============
+hold_droop_lsb                     0.013    0.012    0.006    0.25 LSB
+hd3_dbc                            -81.0    -82.2    -74.7    -68 dBc
+gain (held over input)             0.9979   0.9987   0.9969
+device_v_max                       1.985    2.038    2.147    1.98 V
+CPU time of the run                49 s     untimed  46 s
+================================== ======== ======== ======== ============
 
-The gate-to-drain peak lasts about 15 ns after each turn-on, while the held plate
-catches up with the new input. In this testbench consecutive samples are nearly
-opposite, which is harsher than the converter, where a plate ends each conversion
-near the common mode. M10 also sees up to 2.5 V for about 0.1 ns at each turn-off.
-One buffer should drive SAMPLE to both switches over matched routes, because its
-falling edge sets the sampling instant.
+The device_v_max row is not met. At tt and ss the largest pair is the drain to
+source of M10 as the switch opens, and at ff it is an overshoot of the logic
+nodes beyond the rails at each edge, which leaves no margin with VDDA at exactly
+1.98 V. The bootstrapped pairs of MS and M6 stay under 1.98 V at every corner.
+The on-resistance is 196 to 205 ohm from 0.3 to 1.5 V at ss, 85 C, 1.62 V, from a
+copy of ``bootstrap_ron.sp`` run on the new netlist. ``bootstrap_sine.sp``,
+``leakage.sp`` and the sleep bench were not run again on this version, so the
+earlier figures for the held drift, the supply power and the power-down current
+belong to the previous cell and are not repeated here.
 
 cdac
 ----
@@ -143,9 +149,17 @@ Device Type          W/L (um)  Reason
 ====== ============= ========= ==========================================================
 M1     pfet_01v8_hvt 0.42/0.35 pre-driver, low off current with IN high
 M2     nfet_01v8     0.42/0.15 pre-driver, minimum
-M3     pfet_01v8     3/0.15    output to VREF with its well on VREF, sets the rising move
+M3     pfet_01v8     8/0.15    output to VREF with its well on VREF, sets the rising move
 M4     nfet_01v8     1/0.15    output to VSSA
 ====== ============= ========= ==========================================================
+
+The output pfet was 3 um wide while the lines carried estimated wiring. The
+extracted array puts 0.8 to 1.2 pF of wiring on each thermometer line, and the
+rising move then left 1.18 LSB at the strobe at ss
+(doc/notes/dac_driver-extracted-lines.rst), so M3 is now 8 um. The settle bench of
+the whole core on the extracted array leaves 0.0006, 0.0003 and 0.0003 LSB at tt,
+ss and ff. The table below was made with the 3 um pfet and the estimated wiring,
+and its settling times no longer hold for the drawn lines.
 
 ``driver_settle.sp`` places a driver on every line of one array, with 30 fF of
 wiring on each line. T1 to T16 stay at VREF, T17 to T24 move together and the rest
@@ -179,7 +193,8 @@ cm_switch
 
 Three nfet_01v8 switches tie TOPP and TOPN to VCM and to each other while CM_EN is
 high. Their common gate is bootstrapped from VCM by the circuit of bootstrap_switch,
-so each switch has a gate drive of about VDDA at 0.9 V. With CM_EN low the gate is
+so each switch has a gate drive of 0.7 to 0.8 VDDA at 0.9 V, and their bodies sit
+on cap_bot in an isolated p-well as in bootstrap_switch. With CM_EN low the gate is
 at VSSA, and because every terminal sits at 0.3 V or more each switch is held off
 by at least 0.3 V. Transmission gates could not meet both needs with VDDA at 1.62 V
 (doc/notes/cm_switch-transmission-gate.rst). Both plates see the same devices and
@@ -199,15 +214,19 @@ VCM   inout     0.9 V common mode from 1 kohm
 ========= =================== ========= ===================================================
 Device    Type                W/L (um)  Reason
 ========= =================== ========= ===================================================
-MP, MN    nfet_01v8           1/0.15    each plate to VCM
-MD        nfet_01v8           2/0.15    plate to plate, sets the differential time constant
-CBOOST    cap_mim_m3_1        14 x 14   0.4 pF, gives 98% of VDDA on the boot node
-M1 to M14 as bootstrap_switch 0.42 to 1 gate driver, M6 takes its input from VCM
+MP, MN    nfet_01v8           2/0.15    each plate to VCM, body on cap_bot
+MD        nfet_01v8           4/0.15    plate to plate, sets the differential time constant
+CBOOST    cap_mim_m3_1        5 x 5     60 fF, so a plate at 0.3 V sees at most 1.98 V from the gate
+M1 to M16 as bootstrap_switch 0.42 to 2 gate driver, M6 takes its input from VCM
 ========= =================== ========= ===================================================
 
 ``cm_switch.sp`` samples the two plates 70 mV apart (31 LSB) and holds them, raises
 CM_EN for 62.5 ns, and then samples the plates again at 1.5 V and 0.3 V and holds
-them for 1 us with CM_EN low.
+them for 1 us with CM_EN low. The table below comes from the previous cell, and
+``cm_switch.sp`` was not run again on this version. A scratch copy of the test with
+lumped plates tied 70 mV within 0.02 LSB in 9.9 ns at ss, -20 C, 1.62 V, and with the
+plates at 1.5 V and 0.3 V when CM_EN rose at ff, 85 C, 1.98 V, the largest gate to
+drain voltage of MN was 1.94 V.
 
 =============================================== =============== ======= ================= ============
 Figure                                          Value           Limit   Corner            Testbench

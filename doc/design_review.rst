@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reading and arithmetic, with short
 Python models of the calibration and code arithmetic. A second reading of the plan
-and the specification added cases 7 to 10. Each case below has the fix taken and
+and the specification added cases 7 to 10, and a reading of the first whole
+converter with its netlists and runs added cases 11 to 16. Each case below has the fix taken and
 the test or run that covers it. A case whose part is not built yet says so, and
 stands in ``signoff/pending`` under the key given.
 
@@ -49,8 +50,8 @@ stands in ``signoff/pending`` under the key given.
      - medium
      - Settling to 0.25 LSB within 15 ns at ss, -20 C, 1.62 V is the driver's
        requirement.
-     - Block bench ``benches/blocks/driver_settle.sp`` at ss and cold. The settle
-       bench of the whole converter at ss and ff: not built yet (``settle_bench``).
+     - Block bench ``benches/blocks/driver_settle.sp`` at ss and cold, and the
+       settle_residue row of the whole core on the extracted array at every corner.
    * - 5
      - A burst shorter than the calibration ended with CAL_DONE high and weights
        measured on a dead comparator, and EN low in a conversion gave a wrong code
@@ -75,8 +76,8 @@ stands in ``signoff/pending`` under the key given.
      - SAMPLE falls on the falling edge within cycle 5, half a cycle before the
        first strobe.
      - Logic bench monitor: the first strobe of every conversion comes exactly half a
-       cycle after SAMPLE falls. A near-Nyquist transistor run:
-       not built yet (``sampling_bench``).
+       cycle after SAMPLE falls. The sampling_droop and sampling_hd3 rows of the
+       sampling bench, -1 dBFS at 470.6 kHz, at every corner.
    * - 8
      - Element errors within the layout limit of 0.1 unit can add up along the
        switching order. With T1 to T15 at 31.1 and T17 to T31 at 30.9 every weight
@@ -87,8 +88,8 @@ stands in ``signoff/pending`` under the key given.
      - The drawn array must also hold the running sum of element errors, from a
        straight line along the switching order, within 0.2 unit. The switching
        order is then chosen from the extracted weights.
-     - Not built yet (``array_layout``): the rule stands in the array's description
-       in ``doc/blocks.rst``.
+     - The own row array_inl of ``signoff/cdac.toml`` on the extracted array at tt, ss
+       and ff (0.043 LSB at tt, doc/array.rst).
    * - 9
      - Only PD acted without a clock, so a host that lowered EN and stopped CLK
        together left both synchroniser flip-flops at 1. When the clock returned, the
@@ -109,3 +110,54 @@ stands in ``signoff/pending`` under the key given.
        with a wrong weight.
      - The calibration_time row (logic bench). Model rows: not built yet
        (``model``).
+   * - 11
+     - comparator_noise added the latch as a fixed 2 mV divided by the
+       preamplifier gain, taken from hand runs, so part of the figure did not come
+       from a simulation at its corner and temperature.
+     - medium
+     - The bench takes the latch term from .noise of the latch at its integrating
+       operating point, at each corner and temperature.
+     - comparator_noise at every corner, -20 C and 85 C (doc/comparator.rst).
+   * - 12
+     - bootstrap_switch put 2.18 V across MS (gate to drain) at ff, 85 C, 1.98 V and
+       up to 2.5 V across the cascode M10 at each turn-off, above the 1.98 V rating
+       of 01v8 devices.
+     - high
+     - MS, M6 and M8 sit in an isolated p-well with the body on the boost
+       capacitor's bottom plate, the boost is 0.8 VDDA, and cm_switch takes the same
+       driver (doc/notes/bootstrap_switch-terminal-overstress.rst).
+     - The own row device_voltage of the sampling bench at every corner. It is not
+       met (best 1.985 V at tt, 2.15 V at ff from edge overshoot of the driver's
+       logic nodes) and stands in ``signoff/pending``.
+   * - 13
+     - With silent devices and CAL_REPEATS = 1 each search is a plain floor to the
+       half-unit grid, so which whole weight is stored depends on the offset to
+       about 70 uV, and a model with noise off cannot predict it.
+     - high
+     - The ramp's bench wrapper records the stored weights, the agreement bench
+       converts with them, and the model's own calibration is compared separately.
+     - Not built yet (``model``, ``agreement_bench``).
+   * - 14
+     - Mismatch ramps, extractions, model runs and fault reruns in CI would pass
+       the 180 CPU-minutes that a 2-core machine allows.
+     - high
+     - Mismatch sweeps of the whole converter run in ``make corners`` outside CI.
+       CI keeps the short mismatch run (comparator_offset, 16 samples at tt). The
+       array is extracted once, in about 2 CPU-seconds.
+     - The CPU time of a fresh-clone ``.ci/run``, recorded in the README.
+   * - 15
+     - A row bounding level errors against a line through the end levels let an
+       element at 31.39 units, or 31.2 units on every element, pass.
+     - medium
+     - The locked row array_dnl bounds every step between adjacent levels after
+       whole-unit weights, and the running sum is the own row array_inl.
+     - array_dnl and array_inl on the extracted array at tt, ss and ff
+       (``signoff/cdac.toml``, doc/array.rst).
+   * - 16
+     - The array's extraction holds only its wiring, while about 140 fF of the top
+       plate's parasitic sits in the switches and the comparator, so a model taking
+       C_P from the array alone has a gain 1.3% low.
+     - medium
+     - The model takes C_P from an .ac of the top plate with bootstrap_switch,
+       cm_switch and comparator attached.
+     - Not built yet (``model``).
