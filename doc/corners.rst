@@ -1,0 +1,78 @@
+Corners, crossings and mismatch
+===============================
+
+The sign-off run holds every row at the three corners of the locked limits: tt
+(1.8 V, 27 C), ss (1.62 V, -20 C, resistors and capacitors high) and ff (1.98 V,
+85 C, resistors and capacitors low). Two sweeps outside CI go further. Both run on
+the extracted array and the schematics of every other block, with the run folders
+under ``build/``.
+
+Crossings
+---------
+
+``make crossings`` runs the shortest bench of each block, through
+``sweeps/crossings.toml``, at six crossings of process, temperature, passives and
+the two supplies:
+
+================== ======= ====== ====== ========= ====== ======
+Crossing           Process VDDA   VCCD   Temp      Res    Cap
+================== ======= ====== ====== ========= ====== ======
+ss_cold_low        ss      1.62 V 1.62 V -20 C     typ    typ
+ff_hot_low         ff      1.62 V 1.62 V 85 C      typ    typ
+ss_passives_low    ss      1.62 V 1.62 V -20 C     low    low
+ff_passives_high   ff      1.98 V 1.98 V 85 C      high   high
+vccd_low_vdda_high tt      1.98 V 1.62 V 27 C      typ    typ
+vccd_high_vdda_low tt      1.62 V 1.98 V 27 C      typ    typ
+================== ======= ====== ====== ========= ====== ======
+
+The comparator noise runs at -20 C and 85 C and the sleep bench at 85 C at each
+crossing, as their rows ask. The results below come from the one run of 2026-12-24
+(``build/crossings``), made before the converter decks moved from xtrtol 7 to 3 and
+to KLU. The wake and sleep benches of that run therefore still carry the decision
+error described in doc/notes/adc_core-wake-code-spread.rst.
+
+================== ========= ======== ======== ======== ========= ========= ==========
+Crossing           noise     settle   droop    HD3      device V  sleep     wake
+                   (mV)      (LSB)    (LSB)    (dBc)    (V)       (uA)      (us)
+================== ========= ======== ======== ======== ========= ========= ==========
+ss_cold_low        0.208     0.0003   0.0088   -85.4    2.064     0.0007    1.198
+ff_hot_low         0.206     0.0004   0.0105   -80.0    1.878     no value  1.198
+ss_passives_low    0.235     0.0003   0.0052   -83.5    2.044     no value  1.198
+ff_passives_high   0.184     0.0008   0.0121   -84.0    2.159     0.0028    1.198
+vccd_low_vdda_high 0.204     0.0001   0.0058   -77.6    2.202     0.0024    5.198
+vccd_high_vdda_low 0.210     0.0006   0.0108   -83.3    2.006     0.0010    1.198
+Limit              0.6       0.25     0.25     -68      1.98      2         2
+================== ========= ======== ======== ======== ========= ========= ==========
+
+The noise column gives the worse of -20 C and 85 C. Comparator noise, settling,
+droop and the third harmonic hold at every crossing. The misses are these:
+
+- device_voltage is missed at five crossings, worst 2.20 V with VCCD at 1.62 V and
+  VDDA at 1.98 V. The row is already open at the three corners
+  (doc/notes/bootstrap_switch-terminal-overstress.rst). The worst pair at each
+  crossing is printed in the sampling run's log.
+- The wake bench with VCCD at 1.62 V and VDDA at 1.98 V gave 643, 643, 643, 639,
+  643, 643, 643, 643, so the fourth code after EN was 4 codes off and the wake time
+  read 5.2 us. At ff_hot_low the codes alternated between 643 and 644. Whether the
+  code of 639 is the numerical decision error or a fault of the comparator with its
+  strobe at VCCD level and its reset pfets on VDDA was not settled. The case stands
+  in ``signoff/pending`` as crossing_wake_vccd_low.
+- The sleep bench gave no value at ff_hot_low and ss_passives_low, because ngspice
+  had not finished after the 30-minute run limit (the runs shared the machine with
+  other sweeps). The case stands in ``signoff/pending`` as crossing_sleep.
+
+Mismatch sweep
+--------------
+
+``make corners`` runs ramp, sleep and wake at tt, ss and ff, each at the corner and
+with four fixed-seed mismatch samples, through ``sweeps/corners.toml`` (rows
+function_mismatch, powerdown_mismatch and wake_mismatch). signoff draws the kit's
+mismatch models for each sample.
+
+The sweep was started on 2026-12-24 and stopped after about 50 minutes, before any
+ramp had finished, to leave the machine to the sign-off run. With the extracted
+array a ramp takes about 40 minutes of CPU and a wake about 20, so the 45 runs need
+about 16 CPU-hours, two hours on 8 cores. No mismatch result of the whole converter
+exists yet, and the sweep stands in ``signoff/pending`` as mismatch_corners. The
+comparator offset, which mismatch sets alone, is a row of the sign-off run
+(comparator_offset, 16 samples at tt, doc/comparator.rst).
