@@ -53,10 +53,11 @@ droop and the third harmonic hold at every crossing. The misses are these:
   crossing is printed in the sampling run's log.
 - The wake bench with VCCD at 1.62 V and VDDA at 1.98 V gave 643, 643, 643, 639,
   643, 643, 643, 643, so the fourth code after EN was 4 codes off and the wake time
-  read 5.2 us. At ff_hot_low the codes alternated between 643 and 644. Whether the
-  code of 639 is the numerical decision error or a fault of the comparator with its
-  strobe at VCCD level and its reset pfets on VDDA was not settled. The case stands
-  in ``signoff/pending`` as crossing_wake_vccd_low.
+  read 5.2 us. At ff_hot_low the codes alternated between 643 and 644. Both
+  crossings were run again with the converter decks at xtrtol 3 and KLU
+  (``signoff sim sweeps/crossings.toml wake``, ``build/crossings_wake2``), and each
+  then held one code (643 eight times and 644 eight times), with a wake time of
+  1.198 us. The first result was the numerical decision error.
 - The sleep bench gave no value at ff_hot_low and ss_passives_low, because ngspice
   had not finished after the 30-minute run limit (the runs shared the machine with
   other sweeps). The case stands in ``signoff/pending`` as crossing_sleep.

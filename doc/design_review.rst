@@ -144,7 +144,9 @@ stands in ``signoff/pending`` under the key given.
      - Mismatch sweeps of the whole converter run in ``make corners`` outside CI.
        CI keeps the short mismatch run (comparator_offset, 16 samples at tt). The
        array is extracted once, in about 2 CPU-seconds.
-     - The CPU time of a fresh-clone ``.ci/run``, recorded in the README.
+     - The CPU time of a fresh-clone ``.ci/run``, recorded in the README. On the
+       extracted array it is over the budget, and stands in ``signoff/pending`` as
+       ci_cpu_time.
    * - 15
      - A row bounding level errors against a line through the end levels let an
        element at 31.39 units, or 31.2 units on every element, pass.
@@ -160,4 +162,5 @@ stands in ``signoff/pending`` under the key given.
      - medium
      - The model takes C_P from an .ac of the top plate with bootstrap_switch,
        cm_switch and comparator attached.
-     - Not built yet (``model``).
+     - Not built yet (``model``). The array's share of C_P, 161.5 fF, is printed by
+       the stretch row array_top_wiring.
