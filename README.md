@@ -29,34 +29,60 @@ sum of the measured weights.
 
 ## Results
 
-Every figure below is from the schematics on transistors, simulated by the bench
-named beside it in the sign-off run `make signoff` (`signoff run
-signoff/rhinocal.toml`) of 2026-12-24, at the corners of the locked limits: tt
-(1.8 V, 27 C), ss (1.62 V, -20 C) and ff (1.98 V, 85 C). No figure is from an
-extracted layout yet, and none is from the model, which is not built yet.
+Every figure below comes from the sign-off run `make signoff` of a fresh clone on
+2026-12-24 (`signoff run signoff/cdac.toml`, then `signoff run
+signoff/rhinocal.toml`), at the corners of the locked limits: tt (1.8 V, 27 C), ss
+(1.62 V, -20 C) and ff (1.98 V, 85 C). The capacitor array of both sides is the
+extracted layout of one side (`make array`). Every other block is simulated from its
+schematic. The View column says which. No figure comes from the model, which is not
+built yet.
 
-| Row | Limit | tt | ss | ff | Bench |
-|---|---|---|---|---|---|
-| function_tt, function_corners: ramp codes from their least-squares line | at most 1 LSB | 0.37 LSB | 0.49 LSB | 0.44 LSB | ramp |
-| power at 1 MS/s | at most 225 uW | 53.4 uW | | | ramp |
-| power-down current at 85 C | at most 2 uA | 0.0009 uA | 0.0006 uA | 0.0026 uA | sleep |
-| wake to the first code within one code of settled | at most 2 us | 1.198 us | 1.198 us | 1.198 us | wake |
-| comparator input noise, estimated from .noise, -20 C / 85 C | at most 0.6 mV | 0.218 / 0.276 mV | 0.203 / 0.256 mV | 0.240 / 0.306 mV | comparator_noise |
-| calibration time at 16 MHz, CAL_REPEATS = 7 | at most 256 us | 231.25 us | | | logic (Icarus) |
-| logic bench failures | 0 | 0 | | | logic (Icarus) |
-| unknown outputs after reset | 0 | 0 | | | reset (Icarus) |
+| Row | Limit | tt | ss | ff | View | Bench |
+|---|---|---|---|---|---|---|
+| function_tt, function_corners: ramp codes from their least-squares line | at most 1 LSB | not finished | not finished | not finished | extracted array | ramp |
+| power at 1 MS/s | at most 225 uW | not finished | | | extracted array | ramp |
+| power-down current at 85 C | at most 2 uA | 0.0010 uA | 0.0007 uA | 0.0028 uA | extracted array | sleep |
+| wake to the first code within one code of settled | at most 2 us | 1.198 us | 1.198 us | 1.198 us | extracted array | wake |
+| comparator input noise, simulated preamplifier and latch, -20 C / 85 C | at most 0.6 mV | 0.150 / 0.207 mV | 0.136 / 0.187 mV | 0.168 / 0.233 mV | schematic | comparator_noise |
+| comparator offset, sigma of 16 mismatch samples | at most 3 mV | 2.47 mV | | | schematic | comparator_offset |
+| residue at the strobe after the 8-element move | at most 0.25 LSB | 0.0006 LSB | 0.0003 LSB | 0.0003 LSB | extracted array | settle |
+| held differential moved before the first strobe, -1 dBFS near Nyquist | at most 0.25 LSB | 0.0095 LSB | 0.0100 LSB | 0.0047 LSB | extracted array | sampling |
+| sampler's third harmonic, -1 dBFS near Nyquist | at most -68 dBc | -82.2 dBc | -84.0 dBc | -74.7 dBc | extracted array | sampling |
+| largest voltage across a device of the samplers (not met) | at most 1.98 V | 1.985 V | 2.038 V | 2.147 V | extracted array | sampling |
+| array_dnl: step between adjacent levels, whole-unit weights | at most 0.1 LSB | 0.0577 LSB | 0.0492 LSB | 0.0678 LSB | extracted | array (cdac) |
+| array_inl: running sum of element errors | at most 0.2 LSB | 0.0428 LSB | 0.0365 LSB | 0.0503 LSB | extracted | array (cdac) |
+| array_top_wiring: TOP to VSSA wiring, no limit | none | 161.5 fF | 161.5 fF | 161.5 fF | extracted | array (cdac) |
+| calibration time at 16 MHz, CAL_REPEATS = 7 | at most 256 us | 231.25 us | | | logic | logic (Icarus) |
+| logic bench failures | 0 | 0 | | | logic | logic (Icarus) |
+| unknown outputs after reset | 0 | 0 | | | logic | reset (Icarus) |
 
 The rows of the model (DNL, missing codes, SNDR and the model's agreement with
 the transistors) and of the controller's OpenROAD flow stand in `signoff/pending`
-with every part not built yet. Offset is untrimmed: the ramp fit puts the code
-at zero input -0.42 LSB from mid-scale (496) at tt. The LSB is 2.308 mV at tt.
+with every part not built yet. device_voltage is not met at any corner and stands
+there with its best figure (doc/notes/bootstrap_switch-terminal-overstress.rst).
 
-The ramp bench simulates 50.5 us (532 calibration cycles with CAL_REPEATS = 1, then
-16 conversions from code 459 to 529). In the fresh-clone `.ci/run` of 2026-12-24 that
-made the table, it took 20 minutes at tt on one thread beside the ss and ff runs,
-against the 15 minutes that the plan allows (listed in `signoff/pending`), and the
-whole `.ci/run` took 23 minutes on 8 cores, 21 of them in the spec check. An earlier
-fresh-clone run of the same benches took 32 minutes at tt and 39 minutes in all.
+The comparator offset is untrimmed. Over 16 fixed-seed mismatch samples at tt its
+mean is -1.51 mV and its sigma 2.47 mV (range -6.64 to +4.06 mV), against the
+18 mV of headroom in the calibration.
+
+The crossings of process, temperature, passives and the two supplies, and the
+state of the mismatch sweep of the whole converter, are in doc/corners.rst. The
+drawn array is described in doc/array.rst.
+
+### Run time
+
+The fresh-clone `.ci/run` started at 17:38 on 2026-12-24 on 8 cores did not
+finish within this record: the three ramps, on the extracted array with the
+converter decks at xtrtol 3 and KLU, were still running after 85 minutes against
+their run limit of 90, so the function, function_corners and power rows have no
+figure from it and that run cannot be called green. The figures above for the other
+benches come from its finished runs. Every other converter bench took 1 to 26 CPU
+minutes a run (sampling 1, settle 2, sleep about 9, wake about 25). An earlier
+fresh-clone run of 2026-12-24 at xtrtol 7 took 45 minutes and 227 CPU-minutes,
+with its three ramps stopped at 40 minutes. CI is therefore over its budget of 150
+CPU-minutes (180 for a 2-core machine) and 45 minutes on 8 cores, and stands in
+`signoff/pending` as ci_cpu_time. The ramp on the schematic array took 20 to 32
+minutes a corner in the first cut.
 
 ## Set-up
 
@@ -73,10 +99,14 @@ make test     # netlists, the controller build, the Python tests and the logic b
 signed off, and `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`. `make pending` prints that list.
 
-Other targets are `make corners` (ramp, sleep and wake benches at tt, ss and ff),
-`make netlists` and `make rtl`. `make array`, `make model` and `make datasheet`
-stand in `signoff/pending` and fail until they are built.
+Other targets are `make array` (the array's layout, build/array/cdac.gds), `make
+corners` (ramp, sleep and wake at tt, ss and ff with four mismatch samples each,
+side by side on the cores), `make crossings` (each block's shortest bench at six
+crossings of process, temperature and supplies), `make netlists` and `make rtl`.
+`make model` and `make datasheet` stand in `signoff/pending` and fail until they
+are built. `JOBS=N` sets the cores of the two sweeps.
 
-Tools used: xschem, ngspice 45 with d_cosim, Icarus Verilog 13, Python 3 with
-NumPy and pytest, and `signoff`. `.ci/run` installs the Python packages and runs
-`make all`, `make test` and `make signoff`.
+Tools used: xschem, ngspice 45 with d_cosim, Icarus Verilog 13, Magic, netgen and
+KLayout (through `signoff`), Python 3 with NumPy and pytest, and `signoff`.
+`scripts/plot_array.py` needs KLayout's Python module (`$PYTHON_EXE`). `.ci/run`
+installs the Python packages and runs `make all`, `make test` and `make signoff`.
