@@ -71,18 +71,17 @@ drawn array is described in doc/array.rst.
 
 ### Run time
 
-The fresh-clone `.ci/run` started at 17:38 on 2026-12-24 on 8 cores did not
-finish within this record: the three ramps, on the extracted array with the
-converter decks at xtrtol 3 and KLU, were still running after 85 minutes against
-their run limit of 90, so the function, function_corners and power rows have no
-figure from it and that run cannot be called green. The figures above for the other
-benches come from its finished runs. Every other converter bench took 1 to 26 CPU
-minutes a run (sampling 1, settle 2, sleep about 9, wake about 25). An earlier
-fresh-clone run of 2026-12-24 at xtrtol 7 took 45 minutes and 227 CPU-minutes,
-with its three ramps stopped at 40 minutes. CI is therefore over its budget of 150
-CPU-minutes (180 for a 2-core machine) and 45 minutes on 8 cores, and stands in
-`signoff/pending` as ci_cpu_time. The ramp on the schematic array took 20 to 32
-minutes a corner in the first cut.
+The fresh-clone `.ci/run` of 2026-12-24 (started 17:38, 8 cores) failed. Its three
+ramps, on the extracted array with the converter decks at xtrtol 3 and KLU, had not
+finished after their run limit of 90 minutes, so the function, function_corners and
+power rows have no figure and the spec check ends in an error. The run took 94.6
+minutes on the clock and 368 CPU-minutes. The figures above for the other benches
+come from its finished runs (sampling about 1 CPU-minute a run, settle 2, sleep
+about 9, wake about 25). An earlier fresh-clone run at xtrtol 7 took 45 minutes and
+227 CPU-minutes, with its ramps stopped at 40 minutes. CI is therefore not green and
+is far over its budget of 150 CPU-minutes (180 for a 2-core machine) and 45 minutes
+on 8 cores; this stands in `signoff/pending` as ci_cpu_time. The ramp on the
+schematic array took 20 to 32 minutes a corner in the first cut.
 
 ## Set-up
 
