@@ -1,5 +1,3 @@
-from pathlib import Path
-
 import numpy as np
 import pytest
 
@@ -7,7 +5,6 @@ from rhinocal import sampling
 from rhinocal.sampling import (LSB_V, WaveError, device_stress, harmonics, held_values, parse_netlist, read_raw,
                                stressed_devices)
 
-CASES = Path(__file__).parent / "cases"
 
 
 def write_raw(path, columns):
@@ -133,8 +130,11 @@ def test_raw_round_trip_and_garbled_files(tmp_path):
     assert columns["topp"] == pytest.approx(time * 2)
     with pytest.raises(WaveError, match="cannot read"):
         read_raw(tmp_path / "absent.raw")
+    header = "Title: sampling bench, cut short\nPlotname: Transient Analysis\nFlags: real\n"
+    header += "No. Variables: 3\nNo. Points: 40\nVariables:\n\t0\ttime\ttime\n\t1\tv(topp)\tvoltage\nBinary:\n"
+    (tmp_path / "garbled.raw").write_bytes(header.encode() + bytes(10))
     with pytest.raises(WaveError):
-        read_raw(CASES / "sampling_garbled.raw")
+        read_raw(tmp_path / "garbled.raw")
     data = (tmp_path / "good.raw").read_bytes()
     (tmp_path / "short.raw").write_bytes(data[:-40])
     with pytest.raises(WaveError, match="bytes hold fewer"):
