@@ -86,8 +86,7 @@ stands in ``signoff/pending`` under the key given.
        so a converter with no other error falls from 60.7 to 55.5 dB.
      - high
      - The drawn array must also hold the running sum of element errors, from a
-       straight line along the switching order, within 0.2 unit. The switching
-       order is then chosen from the extracted weights.
+       straight line along the switching order T1 to T31, within 0.2 unit.
      - The own row array_inl of ``signoff/cdac.toml`` on the extracted array at tt, ss
        and ff (0.043 LSB at tt, doc/array.rst).
    * - 9
