@@ -31,6 +31,5 @@ solver) took 13.4 minutes, so calibration costs about 1.3 minutes a microsecond,
 and the whole ramp about an hour a corner at these settings. At that cost the three
 ramps alone take more than the 180 CPU-minutes that CI may use.
 
-No fix is in place. The cost is spread over about 450 transistors of the drivers,
-samplers and comparator at a few hundred steps a clock cycle, so no one setting
-removes it. The item stands in ``signoff/pending`` as ci_cpu_time.
+No fix is in place, and none of the settings above brings the ramp near the
+plan's 15 minutes. The time steps and device evaluations were not counted. The item stands in ``signoff/pending`` as ci_cpu_time.
