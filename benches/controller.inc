@@ -10,7 +10,7 @@
 * ngspice cuts trtol to 1 when XSPICE devices are present, which tripled the run time.
 * At 7 the latch regenerated in a few large steps and some decisions went against
 * inputs of up to 2.8 mV (doc/notes/adc_core-wake-code-spread.rst). At 3 the wake
-* bench held one code at tt for about 1.2 times the run time, and KLU wins that back
+* bench held one code at tt for 1.2 to 1.35 times the run time, and KLU wins most of that back
 .options xtrtol=3 klu
 
 abin [CLK_CTL RST_N EN CAL COMP_OUT] [clk_d rst_n_d en_d cal_d comp_d] to_digital
