@@ -13,6 +13,10 @@
 * bench held one code at tt for 1.2 to 1.35 times the run time, and KLU wins most of that back
 .options xtrtol=3 klu
 
+* bypass reuses a device's last evaluation while its terminals stand still, which
+* spares most of the 76 reference drivers in every step and saves about a fifth
+.options bypass=1
+
 abin [CLK_CTL RST_N EN CAL COMP_OUT] [clk_d rst_n_d en_d cal_d comp_d] to_digital
 
 * d_cosim takes the first node of a list as the top bit, so both lists run downwards

@@ -29,7 +29,8 @@ rinn vinn_src VINN 500
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.2n 50.5u
+* steps may grow to 5 ns once the edges of a half cycle have settled
+tran 0.2n 50.5u 0 5n
 meas tran t_cal_done when v(cal_done)=0.9 rise=1
 let t_conv_end = t_cal_done + 16u
 let power = -v(vdda_src)*i(vvdda) - v(vref_src)*i(vvref) + v(vdda_src)*i(vbsense)

@@ -23,7 +23,7 @@ rinn vinn_src VINN 500
 
 .control
 set num_threads=1
-tran 1n 12u
+tran 1n 12u 0 5n
 meas tran i_vdda avg i(vvdda) from=10u to=12u
 meas tran i_vref avg i(vvref) from=10u to=12u
 let pd_current_ua = (abs(i_vdda) + abs(i_vref))*1e6

@@ -24,7 +24,7 @@ rinn vinn_src VINN 500
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.5n 11.5u
+tran 0.5n 11.5u 0 5n
 wrdata wake_waves.txt v(en) v(valid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
 .endc
 .end

@@ -246,15 +246,23 @@ The reference and the analog supply each get 28 units of 30 by 30 um, the larges
 the kit allows, for 50.9 pF each. The VREF units are cap_mim_m3_1 with the met3
 bottom plate on VREF and the top plate on VSSA. The VDDA units are cap_mim_m3_2,
 to be stacked over the VREF units with the shared met4 plate on VSSA, so that both
-take the area of one (about 0.025 mm2 of plate).
+take the area of one (about 0.025 mm2 of plate). VCCD gets 12 cap_mim_m3_1 units
+(21.8 pF) to VSSD.
 
-==== ========= ===============
+Half of the VDDA units hang from VDDA through a 10 ohm res_generic_po resistor, and
+half of the VCCD units through 15 ohm, each near sqrt(L/C) of the direct half for
+a 2 nH lead. This damps the resonance of the lead with the cell (doc/notes/decap-supply-resonance.rst).
+The VREF source already carries 5 ohm, so all its units are direct.
+
+==== ========= ===============================================
 Port Direction Function
-==== ========= ===============
-VDDA supply    50.9 pF to VSSA
+==== ========= ===============================================
+VDDA supply    25.5 pF to VSSA, and 25.5 pF through 10 ohm
 VSSA supply    ground
 VREF supply    50.9 pF to VSSA
-==== ========= ===============
+VCCD supply    10.9 pF to VSSD, and 10.9 pF through 15 ohm
+VSSD supply    logic ground
+==== ========= ===============================================
 
 The MIM model has no leakage term, and ``leakage.sp`` finds no current into the
 cell.

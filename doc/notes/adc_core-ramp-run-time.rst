@@ -31,5 +31,16 @@ solver) took 13.4 minutes, so calibration costs about 1.3 minutes a microsecond,
 and the whole ramp about an hour a corner at these settings. At that cost the three
 ramps alone take more than the 180 CPU-minutes that CI may use.
 
-No fix is in place, and none of the settings above brings the ramp near the
-plan's 15 minutes. The time steps and device evaluations were not counted. The item stands in ``signoff/pending`` as ci_cpu_time.
+Counting the steps found the cause. Between edges the step stayed near 0.15 ns,
+capped at first by the tran command's 0.2 ns step and, once the cap was raised, by
+the supplies ringing with the bench's 2 nH leads (doc/notes/decap-supply-resonance.rst).
+The decap cell now damps that resonance, the converter decks let the step grow to
+5 ns (tmax) and run with device bypass. The first 1.6 us of the ramp deck then need
+4254 accepted points and 17779 iterations instead of 11386 and 39255.
+
+The whole ramp deck at tt, on the extracted array, with the wake and sleep decks
+beside it for its first 12 minutes, took 30 minutes (1784 CPU-seconds): 142648 accepted points, about 178 a
+clock cycle in calibration and conversion alike, and 4.5 Newton iterations a point.
+It gave fit_error_lsb 0.43, power_uw 77.1 and CAL_DONE at 33.75 us. Runs that
+share the machine's 8 MB cache slow each other down: three 1.6 us decks at once
+each took 1.7 to 1.8 times as long as one beside a single other.

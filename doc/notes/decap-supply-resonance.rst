@@ -1,0 +1,38 @@
+decap: the supplies rang with the bench's lead inductance
+=========================================================
+
+The bench feeds VDDA and VCCD through 1 ohm and 2 nH each. With the decap cell's
+50.9 pF on VDDA and 21.8 pF on VCCD placed directly across the supplies, the two
+networks resonated near 490 MHz and 740 MHz with a Q of about 6 and 9 (peak
+impedance 38 and 87 ohm). Every clock edge left a ring of a few millivolts on
+VCCD that lasted the whole half cycle.
+
+The ring did not upset a decision, but it set the converter's run time. Between
+edges ngspice kept its step near 0.15 ns to follow the ring, so a raised step cap
+(tmax) saved nothing. The first 1.6 us of the ramp deck at tt (extracted array,
+xtrtol 3, KLU) were run with the changes below. Device evaluation takes about 70%
+of the time, so the time follows the Newton iterations; wall times are left out
+because two to four of these runs shared the machine's cache.
+
+============================================== ================ ==========
+Deck                                           Accepted points  Iterations
+============================================== ================ ==========
+as it was, tmax 0.2 ns                         11386            39255
+tmax 2 ns                                      10418            40984
+leads shorted, tmax 0.2 ns                     9076             30008
+leads shorted, tmax 5 ns                       1968             9664
+10 ohm across each lead, tmax 5 ns             3048             13790
+half the units behind a resistor, tmax 5 ns    4245             18101
+the same with bypass                           4254             17779
+============================================== ================ ==========
+
+With bypass the same iterations took about a fifth less time (39 s against 48 s,
+each beside one other run).
+
+The bench's leads stay as they are. In the cell, half of each supply's units now
+sit behind a poly resistor (res_generic_po) of about sqrt(L/C) of the remaining
+half: 10 ohm for VDDA and 15 ohm for VCCD. Their time constants (0.25 ns and
+0.16 ns) leave the damped halves in place for everything slower than an edge. The
+impedance of lead and cell, computed from their ideal elements, then peaks at 15
+ohm on VDDA and 26 ohm on VCCD. VREF already sees 5 ohm in its source, which gives a Q near 1, and keeps
+all its units direct.

@@ -24,7 +24,7 @@ sum of the measured weights.
                           |                    |  SAMPLE, COMP_CLK, CM_EN, PD
  VINN -[bootstrap_switch]-+- TOPN -------------+
                    [cm_switch] ties TOPP, TOPN and VCM in calibration
-                   [decap] on VREF and VDDA
+                   [decap] on VREF, VDDA and VCCD
 ```
 
 ## Results
