@@ -249,18 +249,19 @@ to be stacked over the VREF units with the shared met4 plate on VSSA, so that bo
 take the area of one (about 0.025 mm2 of plate). VCCD gets 12 cap_mim_m3_1 units
 (21.8 pF) to VSSD.
 
-Half of the VDDA units hang from VDDA through a 10 ohm res_generic_po resistor, and
-half of the VCCD units through 15 ohm, each near sqrt(L/C) of the direct half for
-a 2 nH lead. This damps the resonance of the lead with the cell (doc/notes/decap-supply-resonance.rst).
-The VREF source already carries 5 ohm, so all its units are direct.
+Another 14 units on VDDA hang from it through an 11.5 ohm res_generic_po
+resistor, and another 12 units on VCCD through 12 ohm, each near sqrt(L/C) of the
+direct units for a 2 nH lead. They damp the resonance of the lead with the cell
+(doc/notes/decap-supply-resonance.rst). The VREF source already carries 5 ohm, so
+VREF has no damped units.
 
 ==== ========= ===============================================
 Port Direction Function
 ==== ========= ===============================================
-VDDA supply    25.5 pF to VSSA, and 25.5 pF through 10 ohm
+VDDA supply    50.9 pF to VSSA, and 25.5 pF through 11.5 ohm
 VSSA supply    ground
 VREF supply    50.9 pF to VSSA
-VCCD supply    10.9 pF to VSSD, and 10.9 pF through 15 ohm
+VCCD supply    21.8 pF to VSSD, and 21.8 pF through 12 ohm
 VSSD supply    logic ground
 ==== ========= ===============================================
 

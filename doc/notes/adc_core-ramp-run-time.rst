@@ -36,10 +36,12 @@ capped at first by the tran command's 0.2 ns step and, once the cap was raised, 
 the supplies ringing with the bench's 2 nH leads (doc/notes/decap-supply-resonance.rst).
 The decap cell now damps that resonance, the converter decks let the step grow to
 5 ns (tmax) and run with device bypass. The first 1.6 us of the ramp deck then need
-4254 accepted points and 17779 iterations instead of 11386 and 39255.
+3913 accepted points and 16919 iterations instead of 11386 and 39255.
 
-The whole ramp deck at tt, on the extracted array, with the wake and sleep decks
-beside it for its first 12 minutes, took 30 minutes (1784 CPU-seconds): 142648 accepted points, about 178 a
+The whole ramp deck at tt, on the extracted array with an earlier form of the damped
+decap (half of each supply's units behind a resistor, 4254 points over the first
+1.6 us), and with the wake and sleep decks beside it for its first 12 minutes, took
+30 minutes (1784 CPU-seconds): 142648 accepted points, about 178 a
 clock cycle in calibration and conversion alike, and 4.5 Newton iterations a point.
 It gave fit_error_lsb 0.43, power_uw 77.1 and CAL_DONE at 33.75 us. Runs that
 share the machine's 8 MB cache slow each other down: three 1.6 us decks at once

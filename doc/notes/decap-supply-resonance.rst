@@ -24,15 +24,23 @@ leads shorted, tmax 5 ns                       1968             9664
 10 ohm across each lead, tmax 5 ns             3048             13790
 half the units behind a resistor, tmax 5 ns    4245             18101
 the same with bypass                           4254             17779
+all units direct, 14 VDDA and 6 VCCD units
+more behind a resistor, bypass                 4828             20010
+the same with 12 VCCD units behind 12 ohm      3913             16919
 ============================================== ================ ==========
 
 With bypass the same iterations took about a fifth less time (39 s against 48 s,
-each beside one other run).
+each beside one other run). Shorting the VREF lead as well changed nothing, and
+doubling the damped VDDA units saved 4%.
 
-The bench's leads stay as they are. In the cell, half of each supply's units now
-sit behind a poly resistor (res_generic_po) of about sqrt(L/C) of the remaining
-half: 10 ohm for VDDA and 15 ohm for VCCD. Their time constants (0.25 ns and
-0.16 ns) leave the damped halves in place for everything slower than an edge. The
-impedance of lead and cell, computed from their ideal elements, then peaks at 15
-ohm on VDDA and 26 ohm on VCCD. VREF already sees 5 ohm in its source, which gives a Q near 1, and keeps
-all its units direct.
+The bench's leads stay as they are. Moving half of each supply's units behind a
+resistor raised the sampling bench's largest device voltage at tt from 1.985 V to
+2.013 V, because the direct decap left for the fastest edges was halved. The cell
+therefore keeps all its original units direct and adds damped ones: 14 units (25.5
+pF) on VDDA behind 11.5 ohm and 12 units (21.8 pF) on VCCD behind 12 ohm, each a
+res_generic_po resistor near sqrt(L/C) of the direct units. The impedance of lead
+and cell, computed from their ideal elements, then peaks at 15 ohm on VDDA and 17
+ohm on VCCD, against 40 and 92 ohm before, and the sampling bench at tt reads 1.981
+V (signoff sim of the sampling bench at tt). VREF already sees 5 ohm in its source,
+which gives a Q near 1, and has no damped units. The added units take about 0.024
+mm2.
