@@ -250,8 +250,8 @@ take the area of one (about 0.025 mm2 of plate). VCCD gets 12 cap_mim_m3_1 units
 (21.8 pF) to VSSD.
 
 Another 14 units on VDDA hang from it through an 11.5 ohm res_generic_po
-resistor, and another 12 units on VCCD through 12 ohm, each near sqrt(L/C) of the
-direct units for a 2 nH lead. They damp the resonance of the lead with the cell
+resistor, and another 24 units on VCCD through 7 ohm, each near the value that
+gives the lowest peak impedance with a 2 nH lead. They damp the resonance of the lead with the cell
 (doc/notes/decap-supply-resonance.rst). The VREF source already carries 5 ohm, so
 VREF has no damped units.
 
@@ -261,7 +261,7 @@ Port Direction Function
 VDDA supply    50.9 pF to VSSA, and 25.5 pF through 11.5 ohm
 VSSA supply    ground
 VREF supply    50.9 pF to VSSA
-VCCD supply    21.8 pF to VSSD, and 21.8 pF through 12 ohm
+VCCD supply    21.8 pF to VSSD, and 43.7 pF through 7 ohm 
 VSSD supply    logic ground
 ==== ========= ===============================================
 

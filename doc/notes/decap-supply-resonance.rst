@@ -27,20 +27,23 @@ the same with bypass                           4254             17779
 all units direct, 14 VDDA and 6 VCCD units
 more behind a resistor, bypass                 4828             20010
 the same with 12 VCCD units behind 12 ohm      3913             16919
+the same with 24 VCCD units behind 7 ohm       3452             15322
+the same with the VCCD lead shorted            2712             12939
 ============================================== ================ ==========
 
 With bypass the same iterations took about a fifth less time (39 s against 48 s,
-each beside one other run). Shorting the VREF lead as well changed nothing, and
-doubling the damped VDDA units saved 4%.
+each beside one other run). Shorting the VREF lead changed nothing, shorting the
+VDDA lead saved 3%, and doubling the damped VDDA units 4%. The VCCD lead costs the
+most, since every buffer edge draws from it.
 
 The bench's leads stay as they are. Moving half of each supply's units behind a
 resistor raised the sampling bench's largest device voltage at tt from 1.985 V to
 2.013 V, because the direct decap left for the fastest edges was halved. The cell
 therefore keeps all its original units direct and adds damped ones: 14 units (25.5
-pF) on VDDA behind 11.5 ohm and 12 units (21.8 pF) on VCCD behind 12 ohm, each a
-res_generic_po resistor near sqrt(L/C) of the direct units. The impedance of lead
-and cell, computed from their ideal elements, then peaks at 15 ohm on VDDA and 17
-ohm on VCCD, against 40 and 92 ohm before, and the sampling bench at tt reads 1.981
-V (signoff sim of the sampling bench at tt). VREF already sees 5 ohm in its source,
-which gives a Q near 1, and has no damped units. The added units take about 0.024
-mm2.
+pF) on VDDA behind 11.5 ohm and 24 units (43.7 pF) on VCCD behind 7 ohm, each a
+res_generic_po resistor near the value that gives the lowest peak impedance. The
+impedance of lead and cell, computed from their ideal elements, then peaks at 15 ohm
+on VDDA and 11 ohm on VCCD, against 40 and 92 ohm before. With 12 damped VCCD units
+the sampling bench at tt read 1.981 V (signoff sim of the sampling bench at tt).
+VREF already sees 5 ohm in its source, which gives a Q near 1, and has no damped
+units. The added units take about 0.035 mm2.
