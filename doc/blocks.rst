@@ -261,7 +261,7 @@ Port Direction Function
 VDDA supply    50.9 pF to VSSA, and 25.5 pF through 11.5 ohm
 VSSA supply    ground
 VREF supply    50.9 pF to VSSA
-VCCD supply    21.8 pF to VSSD, and 43.7 pF through 7 ohm 
+VCCD supply    21.8 pF to VSSD, and 43.7 pF through 7 ohm
 VSSD supply    logic ground
 ==== ========= ===============================================
 

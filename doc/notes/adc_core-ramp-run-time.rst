@@ -36,7 +36,7 @@ capped at first by the tran command's 0.2 ns step and, once the cap was raised, 
 the supplies ringing with the bench's 2 nH leads (doc/notes/decap-supply-resonance.rst).
 The decap cell now damps that resonance, the converter decks let the step grow to
 5 ns (tmax) and run with device bypass. The first 1.6 us of the ramp deck then need
-3913 accepted points and 16919 iterations instead of 11386 and 39255.
+3452 accepted points and 15322 iterations instead of 11386 and 39255.
 
 The whole ramp deck at tt, on the extracted array with an earlier form of the damped
 decap (half of each supply's units behind a resistor, 4254 points over the first
