@@ -27,9 +27,13 @@ vccd_high_vdda_low tt      1.62 V 1.98 V 27 C      typ    typ
 
 The comparator noise runs at -20 C and 85 C and the sleep bench at 85 C at each
 crossing, as their rows ask. The results below come from the one run of 2026-12-24
-(``build/crossings``), made before the converter decks moved from xtrtol 7 to 3 and
-to KLU. The wake and sleep benches of that run therefore still carry the decision
-error described in doc/notes/adc_core-wake-code-spread.rst.
+(``build/crossings``), made before the converter decks moved from xtrtol 7 to 3, to
+KLU, to a 5 ns step cap and device bypass, and before the decap cell gained its
+damped units (doc/notes/decap-supply-resonance.rst). The wake and sleep benches of
+that run therefore still carry the decision error described in
+doc/notes/adc_core-wake-code-spread.rst, and the settle, sampling, sleep and wake
+columns were taken with the undamped decap. Apart from the reruns named below, the
+crossings have not been run again since.
 
 ================== ========= ======== ======== ======== ========= ========= ==========
 Crossing           noise     settle   droop    HD3      device V  sleep     wake
@@ -60,7 +64,10 @@ droop and the third harmonic hold at every crossing. The misses are these:
   1.198 us. The first result was the numerical decision error.
 - The sleep bench gave no value at ff_hot_low and ss_passives_low, because ngspice
   had not finished after the 30-minute run limit (the runs shared the machine with
-  other sweeps). The case stands in ``signoff/pending`` as crossing_sleep.
+  other sweeps). Both were run again on 2026-12-25 with the damped decap and the
+  present converter decks (``signoff sim sweeps/crossings.toml sleep``,
+  ``build/crossings_sleep2``), in about 1.5 minutes each: 0.0042 uA at ff_hot_low
+  and 0.0005 uA at ss_passives_low, against the limit of 2 uA.
 
 Mismatch sweep
 --------------
@@ -71,9 +78,11 @@ function_mismatch, powerdown_mismatch and wake_mismatch). signoff draws the kit'
 mismatch models for each sample.
 
 The sweep was started on 2026-12-24 and stopped after about 50 minutes, before any
-ramp had finished, to leave the machine to the sign-off run. With the extracted
-array a ramp takes about 40 minutes of CPU and a wake about 20, so the 45 runs need
-about 16 CPU-hours, two hours on 8 cores. No mismatch result of the whole converter
+ramp had finished, to leave the machine to the sign-off run. It has not been run
+since the converter decks became more than twice as fast. In the sign-off run of
+2026-12-25 a ramp took 42 to 46 minutes and a wake about 10, beside other runs, so
+the 45 runs of the sweep (the 9 corner runs and 36 samples) need about 14
+CPU-hours, close to two hours on 8 cores. No mismatch result of the whole converter
 exists yet, and the sweep stands in ``signoff/pending`` as mismatch_corners. The
 comparator offset, which mismatch sets alone, is a row of the sign-off run
 (comparator_offset, 16 samples at tt, doc/comparator.rst).

@@ -28,3 +28,7 @@ margin is left for them. A slower M11 (0.42/1 um) lowered the tt figure to
 1.984 V but cost 10 dB of third harmonic, and slower first inverters made the
 undershoot of sample_b worse. The kit's p-well to deep n-well diode is not in the
 schematic, because it stalled the transient step at about 1.7 ns.
+
+With the damped decap (doc/notes/decap-supply-resonance.rst) VDDA rings less at
+the sampler's edges. The sign-off run of 2026-12-25 gives 1.976 V at tt, which
+meets the row, 2.034 V at ss and 2.154 V at ff, so the row stays open at ss and ff.

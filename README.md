@@ -29,26 +29,28 @@ sum of the measured weights.
 
 ## Results
 
-Every figure below comes from the sign-off run `make signoff` of a fresh clone on
-2026-12-24 (`signoff run signoff/cdac.toml`, then `signoff run
-signoff/rhinocal.toml`), at the corners of the locked limits: tt (1.8 V, 27 C), ss
-(1.62 V, -20 C) and ff (1.98 V, 85 C). The capacitor array of both sides is the
-extracted layout of one side (`make array`). Every other block is simulated from its
-schematic. The View column says which. No figure comes from the model, which is not
-built yet.
+Every figure below comes from the sign-off run of a fresh clone of 2026-12-25
+(`.ci/run`, started 00:09 on 8 cores, which runs `signoff run signoff/cdac.toml`,
+then `signoff run signoff/rhinocal.toml`), at the corners of the locked limits: tt
+(1.8 V, 27 C), ss (1.62 V, -20 C) and ff (1.98 V, 85 C). The capacitor array of both
+sides is the extracted layout of one side (`make array`). Every other block is
+simulated from its schematic. The View column says which. signoff's own table
+(`spec/table.md`) marks these rows "on the schematic", since the configuration is of
+kind models, although the array in those runs is the extracted netlist. No figure
+comes from the model, which is not built yet.
 
 | Row | Limit | tt | ss | ff | View | Bench |
 |---|---|---|---|---|---|---|
-| function_tt, function_corners: ramp codes from their least-squares line | at most 1 LSB | not finished | not finished | not finished | extracted array | ramp |
-| power at 1 MS/s | at most 225 uW | not finished | | | extracted array | ramp |
-| power-down current at 85 C | at most 2 uA | 0.0010 uA | 0.0007 uA | 0.0028 uA | extracted array | sleep |
+| function_tt, function_corners: ramp codes from their least-squares line | at most 1 LSB | 0.431 LSB | 0.471 LSB | 0.474 LSB | extracted array | ramp |
+| power at 1 MS/s | at most 225 uW | 77.1 uW | | | extracted array | ramp |
+| power-down current at 85 C | at most 2 uA | 0.0013 uA | 0.0009 uA | 0.0026 uA | extracted array | sleep |
 | wake to the first code within one code of settled | at most 2 us | 1.198 us | 1.198 us | 1.198 us | extracted array | wake |
 | comparator input noise, simulated preamplifier and latch, -20 C / 85 C | at most 0.6 mV | 0.150 / 0.207 mV | 0.136 / 0.187 mV | 0.168 / 0.233 mV | schematic | comparator_noise |
 | comparator offset, sigma of 16 mismatch samples | at most 3 mV | 2.47 mV | | | schematic | comparator_offset |
-| residue at the strobe after the 8-element move | at most 0.25 LSB | 0.0006 LSB | 0.0003 LSB | 0.0003 LSB | extracted array | settle |
-| held differential moved before the first strobe, -1 dBFS near Nyquist | at most 0.25 LSB | 0.0095 LSB | 0.0100 LSB | 0.0047 LSB | extracted array | sampling |
-| sampler's third harmonic, -1 dBFS near Nyquist | at most -68 dBc | -82.2 dBc | -84.0 dBc | -74.7 dBc | extracted array | sampling |
-| largest voltage across a device of the samplers (not met) | at most 1.98 V | 1.985 V | 2.038 V | 2.147 V | extracted array | sampling |
+| residue at the strobe after the 8-element move | at most 0.25 LSB | 0.0005 LSB | 0.0008 LSB | 0.0006 LSB | extracted array | settle |
+| held differential moved before the first strobe, -1 dBFS near Nyquist | at most 0.25 LSB | 0.0096 LSB | 0.0097 LSB | 0.0043 LSB | extracted array | sampling |
+| sampler's third harmonic, -1 dBFS near Nyquist | at most -68 dBc | -82.6 dBc | -84.5 dBc | -76.0 dBc | extracted array | sampling |
+| largest voltage across a device of the samplers (not met at ss and ff) | at most 1.98 V | 1.976 V | 2.034 V | 2.154 V | extracted array | sampling |
 | array_dnl: step between adjacent levels, whole-unit weights | at most 0.1 LSB | 0.0577 LSB | 0.0492 LSB | 0.0678 LSB | extracted | array (cdac) |
 | array_inl: running sum of element errors | at most 0.2 LSB | 0.0428 LSB | 0.0365 LSB | 0.0503 LSB | extracted | array (cdac) |
 | array_top_wiring: TOP to VSSA wiring, no limit | none | 161.5 fF | 161.5 fF | 161.5 fF | extracted | array (cdac) |
@@ -56,10 +58,13 @@ built yet.
 | logic bench failures | 0 | 0 | | | logic | logic (Icarus) |
 | unknown outputs after reset | 0 | 0 | | | logic | reset (Icarus) |
 
-The rows of the model (DNL, missing codes, SNDR and the model's agreement with
-the transistors) and of the controller's OpenROAD flow stand in `signoff/pending`
-with every part not built yet. device_voltage is not met at any corner and stands
-there with its best figure (doc/notes/bootstrap_switch-terminal-overstress.rst).
+The ramp's 16 codes at tt are 459 464 468 473 477 482 487 491 496 500 505 510 514
+519 523 528, crossing the major transitions at 465, 496 and 527, with CAL_DONE at
+33.75 us. The rows of the model (DNL, missing codes, SNDR and the model's agreement
+with the transistors) and of the controller's OpenROAD flow stand in
+`signoff/pending` with every part not built yet. device_voltage is met at tt but not
+at ss and ff, and stands there with its figures
+(doc/notes/bootstrap_switch-terminal-overstress.rst).
 
 The comparator offset is untrimmed. Over 16 fixed-seed mismatch samples at tt its
 mean is -1.51 mV and its sigma 2.47 mV (range -6.64 to +4.06 mV), against the
@@ -71,17 +76,7 @@ drawn array is described in doc/array.rst.
 
 ### Run time
 
-The fresh-clone `.ci/run` of 2026-12-24 (started 17:38, 8 cores) failed. Its three
-ramps, on the extracted array with the converter decks at xtrtol 3 and KLU, had not
-finished after their run limit of 90 minutes, so the function, function_corners and
-power rows have no figure and the spec check ends in an error. The run took 94.6
-minutes on the clock and 368 CPU-minutes. The figures above for the other benches
-come from its finished runs (sampling about 1 CPU-minute a run, settle 2, sleep
-about 9, wake about 25). An earlier fresh-clone run at xtrtol 7 took 45 minutes and
-227 CPU-minutes, with its ramps stopped at 40 minutes. CI is therefore not green and
-is far over its budget of 150 CPU-minutes (180 for a 2-core machine) and 45 minutes
-on 8 cores; this stands in `signoff/pending` as ci_cpu_time. The ramp on the
-schematic array took 20 to 32 minutes a corner in the first cut.
+RUN_TIME_PARAGRAPH
 
 ## Set-up
 
@@ -93,7 +88,8 @@ make typ      # the whole converter on transistors at typical: calibration, then
 make test     # netlists, the controller build, the Python tests and the logic benches
 ```
 
-`make signoff` runs the project's sign-off, `signoff run signoff/rhinocal.toml`.
+`make signoff` runs the project's sign-off, `signoff run signoff/cdac.toml` and then
+`signoff run signoff/rhinocal.toml`.
 `signoff` is a required tool. Its last line decides: only `SIGNOFF PASS` is
 signed off, and `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`. `make pending` prints that list.
