@@ -143,9 +143,10 @@ stands in ``signoff/pending`` under the key given.
      - Mismatch sweeps of the whole converter run in ``make corners`` outside CI.
        CI keeps the short mismatch run (comparator_offset, 16 samples at tt). The
        array is extracted once, in about 2 CPU-seconds.
-     - The CPU time of a fresh-clone ``.ci/run``, recorded in the README. On the
-       extracted array it is over the budget, and stands in ``signoff/pending`` as
-       ci_cpu_time.
+     - The CPU time of a fresh-clone ``.ci/run``, recorded in the README for 8
+       cores and for 2. On the extracted array the three ramps alone take about
+       130 CPU-minutes, so CI is over the budget, and this stands in
+       ``signoff/pending`` as ci_cpu_time.
    * - 15
      - A row bounding level errors against a line through the end levels let an
        element at 31.39 units, or 31.2 units on every element, pass.

@@ -46,3 +46,14 @@ clock cycle in calibration and conversion alike, and 4.5 Newton iterations a poi
 It gave fit_error_lsb 0.43, power_uw 77.1 and CAL_DONE at 33.75 us. Runs that
 share the machine's 8 MB cache slow each other down: three 1.6 us decks at once
 each took 1.7 to 1.8 times as long as one beside a single other.
+
+These counts and times come from decks run by hand outside signoff, without its
+compatibility setting (ngbehavior=hsa). With that setting the first 1.6 us need the
+same iterations (15318 against 15322). In the sign-off runs the ramp took longer
+than the hand-run deck: 42 to 46 minutes a corner in the fresh-clone run of
+2026-12-25 on 8 cores, and 43 and 46 minutes at tt and ss in a fresh-clone run
+held to two cores by taskset. The 1.6 us deck took 2.2 ms an iteration in one run
+(17779 iterations in 39 s) and 4.3 ms in a later one (15318 iterations in 66 s), so
+the time of an iteration on this machine varies by up to two times between runs. Each ngspice run holds about 370 MB, because the
+kit's binned model cards sit inside its device subcircuits and are copied for every
+instance (100 nfet_01v8 instances alone take 97 MB).
