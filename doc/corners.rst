@@ -26,14 +26,11 @@ vccd_high_vdda_low tt      1.62 V 1.98 V 27 C      typ    typ
 ================== ======= ====== ====== ========= ====== ======
 
 The comparator noise runs at -20 C and 85 C and the sleep bench at 85 C at each
-crossing, as their rows ask. The results below come from the one run of 2026-12-24
-(``build/crossings``), made before the converter decks moved from xtrtol 7 to 3, to
-KLU, to a 5 ns step cap and device bypass, and before the decap cell gained its
-damped units (doc/notes/decap-supply-resonance.rst). The wake and sleep benches of
-that run therefore still carry the decision error described in
-doc/notes/adc_core-wake-code-spread.rst, and the settle, sampling, sleep and wake
-columns were taken with the undamped decap. Apart from the reruns named below, the
-crossings have not been run again since.
+crossing, as their rows ask. The first run of 2026-12-24 (``build/crossings``) was
+made before the converter decks moved from xtrtol 7 to 3, to KLU, to a 5 ns step
+cap and device bypass, and before the decap cell gained its damped units
+(doc/notes/decap-supply-resonance.rst). Its wake and sleep benches therefore still
+carry the decision error described in doc/notes/adc_core-wake-code-spread.rst:
 
 ================== ========= ======== ======== ======== ========= ========= ==========
 Crossing           noise     settle   droop    HD3      device V  sleep     wake
@@ -48,26 +45,44 @@ vccd_high_vdda_low 0.210     0.0006   0.0108   -83.3    2.006     0.0010    1.19
 Limit              0.6       0.25     0.25     -68      1.98      2         2
 ================== ========= ======== ======== ======== ========= ========= ==========
 
-The noise column gives the worse of -20 C and 85 C. Comparator noise, settling,
-droop and the third harmonic hold at every crossing. The misses are these:
+The noise column gives the worse of -20 C and 85 C. The comparator and its noise
+bench hold no decap, so that column stands for the present design too.
 
-- device_voltage is missed at five crossings, worst 2.20 V with VCCD at 1.62 V and
-  VDDA at 1.98 V. The row is already open at the three corners
+The settle, sampling and sleep benches ran again on 2026-12-25 with the damped decap
+and the present decks (``signoff sim sweeps/crossings.toml settle sampling sleep``,
+``build/crossings2``):
+
+================== ======== ======== ======== ========= =========
+Crossing           settle   droop    HD3      device V  sleep
+                   (LSB)    (LSB)    (dBc)    (V)       (uA)
+================== ======== ======== ======== ========= =========
+ss_cold_low        0.0010   0.0088   -85.0    2.017     0.0009
+ff_hot_low         0.0003   0.0105   -80.6    1.847     0.0042
+ss_passives_low    0.0009   0.0053   -84.7    1.996     0.0005
+ff_passives_high   0.0010   0.0123   -84.3    2.152     0.0027
+vccd_low_vdda_high 0.0009   0.0059   -77.2    2.182     0.0029
+vccd_high_vdda_low 0.0003   0.0103   -83.8    2.029     0.0008
+Limit              0.25     0.25     -68      1.98      2
+================== ======== ======== ======== ========= =========
+
+Settling, droop, the third harmonic and the power-down current hold at every
+crossing. The misses are these:
+
+- device_voltage is missed at five crossings, worst 2.18 V with VCCD at 1.62 V and
+  VDDA at 1.98 V. The row is already open at ss and ff
   (doc/notes/bootstrap_switch-terminal-overstress.rst). The worst pair at each
   crossing is printed in the sampling run's log.
-- The wake bench with VCCD at 1.62 V and VDDA at 1.98 V gave 643, 643, 643, 639,
-  643, 643, 643, 643, so the fourth code after EN was 4 codes off and the wake time
-  read 5.2 us. At ff_hot_low the codes alternated between 643 and 644. Both
-  crossings were run again with the converter decks at xtrtol 3 and KLU
+- In the first run, the wake bench with VCCD at 1.62 V and VDDA at 1.98 V gave 643,
+  643, 643, 639, 643, 643, 643, 643, so the fourth code after EN was 4 codes off and
+  the wake time read 5.2 us. At ff_hot_low the codes alternated between 643 and 644.
+  Both crossings were run again with the converter decks at xtrtol 3 and KLU
   (``signoff sim sweeps/crossings.toml wake``, ``build/crossings_wake2``), and each
   then held one code (643 eight times and 644 eight times), with a wake time of
-  1.198 us. The first result was the numerical decision error.
-- The sleep bench gave no value at ff_hot_low and ss_passives_low, because ngspice
-  had not finished after the 30-minute run limit (the runs shared the machine with
-  other sweeps). Both were run again on 2026-12-25 with the damped decap and the
-  present converter decks (``signoff sim sweeps/crossings.toml sleep``,
-  ``build/crossings_sleep2``), in about 1.5 minutes each: 0.0042 uA at ff_hot_low
-  and 0.0005 uA at ss_passives_low, against the limit of 2 uA.
+  1.198 us. The first result was the numerical decision error. The wake bench has
+  not run at the crossings with the damped decap (pending crossings_rerun).
+- In the first run the sleep bench gave no value at ff_hot_low and ss_passives_low,
+  because ngspice had not finished after the 30-minute run limit. With the present
+  decks each sleep run took about 1.5 minutes.
 
 Mismatch sweep
 --------------
