@@ -48,25 +48,27 @@ Limit              0.6       0.25     0.25     -68      1.98      2         2
 The noise column gives the worse of -20 C and 85 C. The comparator and its noise
 bench hold no decap, so that column stands for the present design too.
 
-The settle, sampling and sleep benches ran again on 2026-12-25 with the damped decap
-and the present decks (``signoff sim sweeps/crossings.toml settle sampling sleep``,
-``build/crossings2``):
+The settle, sampling, sleep and wake benches ran again on 2026-12-25 with the damped
+decap and the present decks (``signoff sim sweeps/crossings.toml settle sampling
+sleep``, ``build/crossings2``, and ``signoff sim sweeps/crossings.toml wake``,
+``build/crossings3``):
 
-================== ======== ======== ======== ========= =========
-Crossing           settle   droop    HD3      device V  sleep
-                   (LSB)    (LSB)    (dBc)    (V)       (uA)
-================== ======== ======== ======== ========= =========
-ss_cold_low        0.0010   0.0088   -85.0    2.017     0.0009
-ff_hot_low         0.0003   0.0105   -80.6    1.847     0.0042
-ss_passives_low    0.0009   0.0053   -84.7    1.996     0.0005
-ff_passives_high   0.0010   0.0123   -84.3    2.152     0.0027
-vccd_low_vdda_high 0.0009   0.0059   -77.2    2.182     0.0029
-vccd_high_vdda_low 0.0003   0.0103   -83.8    2.029     0.0008
-Limit              0.25     0.25     -68      1.98      2
-================== ======== ======== ======== ========= =========
+================== ======== ======== ======== ========= ========= ========
+Crossing           settle   droop    HD3      device V  sleep     wake
+                   (LSB)    (LSB)    (dBc)    (V)       (uA)      (us)
+================== ======== ======== ======== ========= ========= ========
+ss_cold_low        0.0010   0.0088   -85.0    2.017     0.0009    1.198
+ff_hot_low         0.0003   0.0105   -80.6    1.847     0.0042    1.198
+ss_passives_low    0.0009   0.0053   -84.7    1.996     0.0005    1.198
+ff_passives_high   0.0010   0.0123   -84.3    2.152     0.0027    1.198
+vccd_low_vdda_high 0.0009   0.0059   -77.2    2.182     0.0029    1.198
+vccd_high_vdda_low 0.0003   0.0103   -83.8    2.029     0.0008    1.198
+Limit              0.25     0.25     -68      1.98      2         2
+================== ======== ======== ======== ========= ========= ========
 
-Settling, droop, the third harmonic and the power-down current hold at every
-crossing. The misses are these:
+Settling, droop, the third harmonic, the power-down current and the wake time hold
+at every crossing, and each wake run held one code for all eight conversions (643
+at four crossings, 644 at ff_hot_low and ss_passives_low). The misses are these:
 
 - device_voltage is missed at five crossings, worst 2.18 V with VCCD at 1.62 V and
   VDDA at 1.98 V. The row is already open at ss and ff
@@ -78,8 +80,7 @@ crossing. The misses are these:
   Both crossings were run again with the converter decks at xtrtol 3 and KLU
   (``signoff sim sweeps/crossings.toml wake``, ``build/crossings_wake2``), and each
   then held one code (643 eight times and 644 eight times), with a wake time of
-  1.198 us. The first result was the numerical decision error. The wake bench has
-  not run at the crossings with the damped decap (pending crossings_rerun).
+  1.198 us. The first result was the numerical decision error.
 - In the first run the sleep bench gave no value at ff_hot_low and ss_passives_low,
   because ngspice had not finished after the 30-minute run limit. With the present
   decks each sleep run took about 1.5 minutes.
