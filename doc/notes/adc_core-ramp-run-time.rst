@@ -51,8 +51,8 @@ These counts and times come from decks run by hand outside signoff, without its
 compatibility setting (ngbehavior=hsa). With that setting the first 1.6 us need the
 same iterations (15318 against 15322). In the sign-off runs the ramp took longer
 than the hand-run deck: 42 to 46 minutes a corner in the fresh-clone run of
-2026-12-25 on 8 cores, and 43 and 46 minutes at tt and ss in a fresh-clone run
-held to two cores by taskset. The 1.6 us deck took 2.2 ms an iteration in one run
+2026-12-25 on 8 cores, and 43 to 47 minutes in a fresh-clone run held to two
+cores by taskset. The 1.6 us deck took 2.2 ms an iteration in one run
 (17779 iterations in 39 s) and 4.3 ms in a later one (15318 iterations in 66 s), so
 the time of an iteration on this machine varies by up to two times between runs. Each ngspice run holds about 370 MB, because the
 kit's binned model cards sit inside its device subcircuits and are copied for every

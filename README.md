@@ -80,14 +80,19 @@ The fresh-clone `.ci/run` of 2026-12-25 on 8 cores (the run above, HOME empty,
 timed by /usr/bin/time) took 50.7 minutes on the clock and 191.7 CPU-minutes (user
 and system time of every process). Its three ramps took 42 to 46 minutes each, the
 three wakes 9 to 11, the sleeps about 3, settle and sampling under 2 a run, and the
-two planted faults under 2 minutes. The same commit run from a fresh clone held to two
-cores (`taskset -c 0,1`, so signoff ran two benches at a time) TWO_CORE_RESULT
+two planted faults under 2 minutes. The same commit run from a fresh clone held to
+two cores (`taskset -c 0,1`, so signoff ran two benches at a time) took 95.1 minutes on
+the clock and 178.4 CPU-minutes, with the same verdicts. Its ramps took 43 to 47
+minutes each. For about 30 minutes of that run, reruns of the crossing benches
+(doc/corners.rst) shared the machine on three other cores.
 
-CI is therefore over the plan's 45 minutes on 8 cores and 150 CPU-minutes, and over
-the 180 CPU-minutes that a 2-core machine allows. This stands in `signoff/pending`
-as ci_cpu_time. The ramp deck no longer stalls on the supply ring
-(doc/notes/decap-supply-resonance.rst, doc/notes/adc_core-ramp-run-time.rst), but
-it simulates 808 clock cycles at about 3 seconds each. In the first cut, on the
+On 8 cores CI is therefore over the plan's 45 minutes and 150 CPU-minutes, and over
+180 CPU-minutes, because runs side by side slow each other down. On two cores it
+finished within 120 minutes, but at 178.4 CPU-minutes it leaves no room for the
+model and the flow. This stands in `signoff/pending` as ci_cpu_time. The ramp deck
+no longer stalls on the supply ring (doc/notes/decap-supply-resonance.rst,
+doc/notes/adc_core-ramp-run-time.rst), but it simulates 808 clock cycles at about 3
+seconds each. In the first cut, on the
 schematic array, a ramp took 20 to 32 minutes a corner.
 
 ## Set-up
