@@ -22,7 +22,7 @@ T {VCCD units: without them the bench's 2 nH on VCCD rings at several GHz with e
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CVCCD[11:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l5 sig_type=std_logic lab=VSSD}
 C {lab_pin.sym} 800 30 0 0 {name=l6 sig_type=std_logic lab=VCCD}
-T {14 more units on VDDA and 24 more on VCCD sit behind poly resistors, so the 2 nH leads and the decap no longer ring with a Q of 6 to 9} 260 120 0 0 0.3 0.3 {}
+T {14 more units on VDDA and 24 more on VCCD sit behind poly resistors, so the 2 nH leads and the decap no longer ring with a Q of 6 to 9; 11.5 and 7 ohm give the lowest peak impedance} 260 120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_generic_po.sym} 520 0 0 0 {name=RDVDD W=10 L=2.39 model=res_generic_po spiceprefix=X mult=1}
 C {lab_pin.sym} 520 -30 0 0 {name=l7 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 520 30 0 0 {name=l8 sig_type=std_logic lab=vdda_damp}

@@ -7,6 +7,10 @@ networks resonated near 490 MHz and 740 MHz with a Q of about 6 and 9 (peak
 impedance 38 and 87 ohm). Every clock edge left a ring of a few millivolts on
 VCCD that lasted the whole half cycle.
 
+The VCCD units themselves came from an earlier, faster ring of the buffers alone
+(doc/notes/adc_core-vccd-ringing.rst); with them in place the lead and the cell
+rang at these lower frequencies instead.
+
 The ring did not upset a decision, but it set the converter's run time. Between
 edges ngspice kept its step near 0.15 ns to follow the ring, so a raised step cap
 (tmax) saved nothing. The first 1.6 us of the ramp deck at tt (extracted array,
