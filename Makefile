@@ -5,7 +5,11 @@ CONFIG := signoff/rhinocal.toml
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlists typ corners crossings model datasheet test signoff pending clean
+# ngspice walks some 350 MB of device and model structures in every iteration of a
+# converter deck; transparent huge pages for its heap cut that deck's time by about 9%
+export GLIBC_TUNABLES := glibc.malloc.hugetlb=1
+
+.PHONY: all netlists typ corners crossings model agreement datasheet test signoff pending clean
 
 all: netlists rtl
 
@@ -34,8 +38,21 @@ CROSSINGS := ss_cold_low,ff_hot_low,ss_passives_low,ff_passives_high,vccd_low_vd
 crossings: netlists rtl array
 	signoff sim sweeps/crossings.toml comparator_noise sampling settle sleep wake --corner $(CROSSINGS) -j $(JOBS) --out build/crossings
 
-model datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+# block runs and the Python model at each corner and mismatch sample; each run prints DNL, INL
+# and SNDR before and after calibration and leaves its curves in its folder
+model: netlists rtl array
+	signoff sim $(CONFIG) model --corner tt,ss,ff -j $(JOBS) --out build/model
+
+# the ramp deck at tt and the model with noise off on its sampled inputs, outside CI
+agreement: netlists rtl array
+	signoff sim sweeps/agreement.toml agreement --corner tt --out build/agreement
+
+# doc/datasheet.rst and its plots, from the last sign-off run
+datasheet: build/signoff/rhinocal/report.json
+	$(PYTHON) scripts/datasheet.py --signoff build/signoff/rhinocal --cdac build/signoff/cdac
+
+build/signoff/rhinocal/report.json:
+	$(MAKE) signoff
 
 test: netlists rtl
 	$(PYTHON) -m pytest -q tests

@@ -53,6 +53,9 @@ xcdacn TOPN 0 VREF VREF VREF VREF VREF VREF VREF VREF VREF VREF VREF VREF VREF V
 .control
 set num_threads=1
 set filetype=binary
+* at the deck's reltol of 1e-3 the held samples moved by up to 0.13 mV and the third
+* harmonic read several dB low
+option reltol=1e-4
 tran 1n 17.6u 0 2n
 write sampling.raw
 rusage cputime

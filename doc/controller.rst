@@ -227,6 +227,7 @@ Case                                        Result Figures at K = 7
 2 offset +8 mV, spread array, 32 runs       pass   mean raw error -0.003 unit, CAL_ERR low
 2 offset -8 mV, spread array, 32 runs       pass   mean raw error +0.021 unit, CAL_ERR low
 5 ramp over the whole range                 pass   3976 codes, worst error 1 code
+8 against the Python model, 7 cases         pass   224 sums, 889 weights, 14 flags, 416 codes equal
 3a EN low 60 us into a first calibration    pass   full calibration after the next EN rise
 3b EN low in conversion cycle 0             pass   no VALID, first VALID on the 20th edge
 3c EN low for 3 cycles mid-conversion       pass   no VALID, first VALID on the 20th edge
@@ -237,6 +238,14 @@ Case                                        Result Figures at K = 7
 6 wake                                      pass   19.98 cycles (1.249 us) after EN
 7 PD on EN low with the clock stopped       pass   PD high, no clock edge
 =========================================== ====== =================================================
+
+Case 8 (``tb/tb_model_vectors.sv``) replays the decisions that the Python model
+took in seven fixed-seed cases (ideal, spread and stepped arrays, offsets of +7.5
+and -7.5 LSB, an element out of range that sets CAL_ERR, and conversions of a ramp
+and a sine), written by ``python3 -m rhinocal.logic_vectors``. It compares every
+measurement's sum, mean and weight, the stored CE weight and prefix sums, CAL_ERR,
+CAL_DONE and every output code with the model's. A missing, truncated or garbled
+vector file fails the case.
 
 The spread array has elements of 30.6, 30.7, 30.8, 31.2, 31.3 and 31.4 units, and
 the ramp and mode cases use an array with four elements of 30 units, so that a
@@ -261,3 +270,34 @@ gives 3045 generic cells, 767 of them flip-flops. Mapped to sky130_fd_sc_hd at t
 the design is about 3100 cells and 34300 um². The commit enable of the 310 live
 prefix flip-flops has a fanout of several hundred and must be buffered by the flow
 to meet the half-cycle paths.
+
+Layout flow
+-----------
+
+``flow/run.sh`` takes the controller through the kit's stock OpenROAD flow on
+sky130hd (``flow/config.mk``) with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
+1.95 V) Liberty, a 62.5 ns clock and a 5% derate in ``flow/sar_controller.sdc``, at
+35% utilisation on a 340 um square die. Each corner is then timed alone
+(``flow/corner_slack.tcl``), because the flow's own reports mix the two corners'
+clock latencies, and ``rhinocal/flow_report.py`` reads the figures. COMP_CLK is a
+generated clock on its port, comp_out counts from it, and dp, dn, SAMPLE, CM_EN and
+PD must be out within 5 ns of the falling edge that launches them.
+
+The run of ``signoff sim`` on the flow bench of 2026-12-25 (routed layout) gave:
+
+===================== ========= =================================
+Figure                Value     Note
+===================== ========= =================================
+route_violations      0         after five detailed-route passes
+slack_slow_ns         0.624     hold; setup 3.069
+slack_fast_ns         0.207     hold; setup 4.332
+===================== ========= =================================
+
+The final netlist holds 4005 cells, 778 of them flip-flops. After routing the script
+checks that COMP_CLK is one and2 of clk and strobe and SAMPLE one and2 of
+sample_rise and sample_fall, with only buffers after them. The margin that keeps
+COMP_CLK free of glitches (strobe changing only after the fall of clk has reached
+the gate) is not in any slack figure, since OpenSTA finds no gating check through
+that gate; one path report at the fast corner shows strobe changing 0.50 ns after
+the fall of clk reaches it. A run takes 13 to 18 minutes and 23 to 32 CPU-minutes.
+

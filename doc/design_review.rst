@@ -24,8 +24,9 @@ stands in ``signoff/pending`` under the key given.
      - high
      - 0.25 unit is added to each mean.
      - Logic bench case 1, ideal array with 0.6 mV of comparator noise (raw weights
-       within 1/16 of 31 in the mean of 24 calibrations, stored weights exactly 31). Model DNL on an ideal array: not built yet
-       (``model``).
+       within 1/16 of 31 in the mean of 24 calibrations, stored weights exactly 31). Logic bench
+       case 8, the controller against the Python model decision by decision.
+       ``tests/test_model.py``: an ideal array calibrates to exactly 31 with DNL 0.
    * - 2
      - Fractional prefix sums shift neighbouring segments by different fractions.
        Elements of 31.1 units give P(4) = 124.4 and P(5) = 155.5, so code 155 is
@@ -35,7 +36,8 @@ stands in ``signoff/pending`` under the key given.
        DOUT = P(k) + b is an integer.
      - Logic bench case 5, a slow ramp through a behavioural array with unequal
        elements (every code within one of the ideal quantiser).
-       The dnl, missing_codes and sndr rows: not built yet (``model``).
+       The dnl, missing_codes and sndr rows of the model bench at tt, ss and ff with
+       four mismatch samples each, and ``tests/test_model.py`` with elements of 31.1 units.
    * - 3
      - The search tops out at 31.5 units and a nominal element is 31, so an
        untrimmed offset above 0.5 unit clips one polarity and no longer cancels.
@@ -107,8 +109,8 @@ stands in ``signoff/pending`` under the key given.
      - CAL_REPEATS defaults to 7. A calibration then takes 3700 cycles (231 us).
        ``scripts/calibration_noise_mc.py`` (seed 7) gives 0.05% of calibrations
        with a wrong weight.
-     - The calibration_time row (logic bench). Model rows: not built yet
-       (``model``).
+     - The calibration_time row (logic bench). The model rows, whose model
+       calibrates with CAL_REPEATS = 7 and the simulated comparator noise.
    * - 11
      - comparator_noise added the latch as a fixed 2 mV divided by the
        preamplifier gain, taken from hand runs, so part of the figure did not come
@@ -126,8 +128,8 @@ stands in ``signoff/pending`` under the key given.
        capacitor's bottom plate, the boost is 0.8 VDDA, and cm_switch takes the same
        driver (doc/notes/bootstrap_switch-terminal-overstress.rst).
      - The own row device_voltage of the sampling bench at every corner. It is not
-       met (best 1.985 V at tt, 2.15 V at ff from edge overshoot of the driver's
-       logic nodes) and stands in ``signoff/pending``.
+       met (2.04 V at tt with the sampling deck at reltol 1e-4, and more at ff from
+       edge overshoot of the driver's logic nodes) and stands in ``signoff/pending``.
    * - 13
      - With silent devices and CAL_REPEATS = 1 each search is a plain floor to the
        half-unit grid, so which whole weight is stored depends on the offset to
@@ -135,7 +137,10 @@ stands in ``signoff/pending`` under the key given.
      - high
      - The ramp's bench wrapper records the stored weights, the agreement bench
        converts with them, and the model's own calibration is compared separately.
-     - Not built yet (``model``, ``agreement_bench``).
+     - ``make agreement`` (sweeps/agreement.toml), outside CI because CI has no CPU
+       time for a fourth ramp. It prints code_error_max and the count of whole
+       weights that the model's own calibration gets differently. The locked row
+       stands in ``signoff/pending`` until it runs in CI.
    * - 14
      - Mismatch ramps, extractions, model runs and fault reruns in CI would pass
        the 180 CPU-minutes that a 2-core machine allows.
@@ -162,5 +167,6 @@ stands in ``signoff/pending`` under the key given.
      - medium
      - The model takes C_P from an .ac of the top plate with bootstrap_switch,
        cm_switch and comparator attached.
-     - Not built yet (``model``). The array's share of C_P, 161.5 fF, is printed by
-       the stretch row array_top_wiring.
+     - The model bench's top-plate deck at every corner and sample (C_P about
+       304 fF at tt, of which the array's wiring is 161.5 fF, printed by the stretch
+       row array_top_wiring).

@@ -35,6 +35,17 @@ module tb_sar_controller;
 
   always #(PERIOD / 2) if (clock_on) clk = !clk;
 
+  // a second controller, fed the model's own decisions
+  logic vectors_start = 1'b0;
+  logic vectors_done;
+  int   vector_failures, vector_sums, vector_weights, vector_flags, vector_codes;
+
+  tb_model_vectors #(.CAL_REPEATS(CAL_REPEATS)) vectors (
+    .start(vectors_start), .done(vectors_done), .failures(vector_failures),
+    .compared_sums(vector_sums), .compared_weights(vector_weights), .compared_flags(vector_flags),
+    .compared_codes(vector_codes)
+  );
+
   int failures = 0;
   real cal_time_us = 0.0;
 
@@ -608,6 +619,17 @@ module tb_sar_controller;
     ok = ok && pd && !sample && !comp_clk && !cm_en && !valid;
     report("case 7 PD on EN low without a clock", ok && clock_toggles == baseline,
            $sformatf("pd %b, clock edges %0d", pd, clock_toggles - baseline));
+
+    // case 8: sums, weights, CAL_ERR and codes against the model for the same decisions
+    vectors_start = 1'b1;
+    wait (vectors_done === 1'b1);
+    failures += vector_failures;
+    if (vector_failures == 0)
+      $display("case 8 model vectors: pass");
+    else
+      $display("case 8 model vectors: fail (%0d mismatches)", vector_failures);
+    $display("  %0d sums, %0d weights, %0d flags and %0d codes compared", vector_sums,
+             vector_weights, vector_flags, vector_codes);
 
     $display("failures = %0d", failures);
     $display("cal_time_us = %.2f", cal_time_us);

@@ -57,3 +57,51 @@ cores by taskset. The 1.6 us deck took 2.2 ms an iteration in one run
 the time of an iteration on this machine varies by up to two times between runs. Each ngspice run holds about 370 MB, because the
 kit's binned model cards sit inside its device subcircuits and are copied for every
 instance (100 nfet_01v8 instances alone take 97 MB).
+
+Where an iteration goes
+-----------------------
+
+A profile of the first 0.9 us of the ramp deck at tt (perf, sampled) put about a
+third of the time in the capacitors: 25% in their load and 11% in their truncation
+error, nearly all of it waiting for memory while walking the 4300 capacitor
+instances (2592 units of the two extracted arrays, 1640 extracted coupling
+capacitors and the decap), which lie scattered among the per-instance model copies.
+The MOSFET models take most of the rest and the KLU solver about 13%. rusage gives
+load 70%, truncation 11% and factor 10% of the analysis time. The time steps cluster
+after each clock edge: of about 165 accepted points a cycle, some 60 follow each edge
+within 7 ns, at 30 to 250 ps, while the supplies and the array settle, and about 27%
+of all attempted points are rejected.
+
+Further attempts
+----------------
+
+The first 1.6 us of the ramp deck at tt were run with one change each, counting
+iterations (15318 as committed):
+
+====================================================== ========== ======================
+Change                                                 Iterations Result
+====================================================== ========== ======================
+abstol 1e-10                                           15179      not worth a change
+vntol 1e-5                                             15166      not worth a change
+abstol 1e-10 and vntol 1e-5                            14787      not worth a change
+chgtol 3e-14                                           13754      not tried further
+chgtol 1e-13                                           11498      decision errors
+chgtol 3e-13                                           9698       not tried further
+chgtol 1e-12                                           7491       not tried further
+step cap (tmax) 2 ns instead of 5 ns                   15706      more
+step cap (tmax) 1 ns instead of 5 ns                   17184      more
+VREF lead 0.1 nH (diagnostic only)                     15238      VREF does not matter
+all three supply leads 0.1 nH (diagnostic only)        12473      VDDA and VCCD cost 19%
+====================================================== ========== ======================
+
+chgtol sets the floor of the charge tolerance in the truncation error, so it loosens
+the step control on every node holding less than that charge, the latch nodes first.
+The whole wake deck at tt with chgtol 1e-13 gave the codes 646 646 646 640 646 646
+646 646 against 643 eight times as committed (the same deck run beside it), so a
+looser charge tolerance moves decisions by more than an LSB and none was adopted.
+The bench's 2 nH leads are part of the bench conditions and stay.
+
+Transparent huge pages for ngspice's heap (GLIBC_TUNABLES=glibc.malloc.hugetlb=1,
+exported by the Makefile) leave the iterations unchanged and cut the time of the
+1.6 us deck from 90 s to 83 s in two pairs of runs side by side, since most of the
+misses above also missed the page tables.

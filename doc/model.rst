@@ -1,0 +1,106 @@
+Model
+=====
+
+The Python model (``rhinocal/model.py``) judges the rows that a transistor run cannot
+reach: DNL, missing codes and SNDR after calibration, over corners and mismatch. It
+holds both arrays as the capacitance of each of their 38 lines to the top plate plus
+the top-plate parasitic C_P, a sampler with gain, a compressive third-order term and
+kT/C on each side's total capacitance, and a comparator with offset and Gaussian
+noise. The differential top-plate voltage of every trial follows from charge
+conservation, so a line's real capacitance, C_P and the offset act as they do on
+the transistors. Calibration and conversion follow ``rtl/sar_controller.sv`` decision
+by decision, in the controller's integer arithmetic, with CAL_REPEATS = 7.
+
+Block runs
+----------
+
+The model bench (``rhinocal/model_bench.py``, a command bench of
+``signoff/rhinocal.toml``) simulates its blocks at the corner and mismatch sample
+through signoff's header and cells, and writes them into ``blocks.json``:
+
+==================== =================================================================
+Figure               Deck in ``benches/model/``
+==================== =================================================================
+line capacitances    top_plates.sp: both extracted arrays, .ac, each line held at AC
+                     ground, so each side carries its own mismatch draw
+C_P                  top_plates.sp: the same .ac with both samplers in hold, the open
+                     cm_switch and the comparator on the plates at VCM, less the lines
+comparator offset    offset.sp: the transient search of the comparator_offset bench
+comparator noise     noise.sp: the .noise estimate of the comparator_noise bench
+sampler              sampling.sp: a short form of the sampling bench, 9 conversions of
+                     a -1 dBFS sine at 444.4 kHz at reltol 1e-4, giving the gain and
+                     the third harmonic of the held samples
+==================== =================================================================
+
+The gain is measured on the fundamental, which the third-order term also compresses,
+so the model divides that compression out before it applies the term. The short
+sampler deck reads the gain within 6e-5 and the third harmonic within 0.5 dB of the
+full sampling deck at tt. One run of the bench takes about 45 CPU-seconds, 21 of
+them in the sampler deck.
+
+DNL and missing codes come from a code histogram of a slow ramp with 1024 hits a code,
+judged over codes 1 to P(31) + 30 (``rhinocal/linearity.py``). SNDR comes from a
+coherent sine of 2039 cycles in 4096 conversions (497.8 kHz) at -1 dBFS without a
+window (``rhinocal/spectrum.py``). Before calibration means the nominal whole weights
+of 31 units.
+
+Results
+-------
+
+``make model`` on 2026-12-25 (``build/model``, extracted array, four mismatch samples
+at each corner, every other block from its schematic), worst over the samples:
+
+====== ========== ========== ========== ========== ======= ======== ========
+Corner DNL before DNL after  INL before INL after  Missing SNDR     Offset
+       (LSB)      (LSB)      (LSB)      (LSB)      codes   (dB)     (mV)
+====== ========== ========== ========== ========== ======= ======== ========
+tt     0.083      0.083      0.237      0.237      0       60.13    6.65
+ss     0.065      0.065      0.114      0.114      0       60.45    6.14
+ff     0.104      0.104      0.228      0.228      0       60.05    7.77
+====== ========== ========== ========== ========== ======= ======== ========
+
+Every sample calibrated to whole weights of exactly 31 on all 31 elements, so the
+figures before and after calibration are the same. The drawn array holds every
+element within 0.1 unit of 31 (array_dnl), and the kit's MIM matching adds about
+0.07 unit rms to a 31-unit element, so no element comes near the half unit at which
+its whole weight would change. The calibration is what holds the converter to these
+figures when an element does move, as the logic bench's spread and stepped arrays
+show. The LSB is 2.338 to 2.349 mV and C_P 290 to 316 fF over the corners.
+
+Agreement with the transistors
+------------------------------
+
+``make agreement`` (``sweeps/agreement.toml``) runs the ramp deck at tt through the
+controller build that records the weights it stores (``tb/adc_ctl_record.sv``),
+simulates the model's blocks at the same corner, and converts the 16 sampled inputs
+with the recorded weights and the model's noise off. The run of 2026-12-25
+(``build/agreement``, extracted array) gave:
+
+================= ======================================================================
+Transistor codes  459 464 468 473 477 482 487 491 496 500 505 510 514 519 523 528
+Model codes       459 464 468 473 478 482 487 491 496 501 505 510 514 519 524 528
+================= ======================================================================
+
+code_error_max is 1 code, at the row's limit. The three codes that differ all read
+one higher in the model, which points to about a third of an LSB of gain or offset
+between the two rather than a wrong weight. The transistors stored 31 units for
+every element, and the model's own calibration with CAL_REPEATS = 1 and noise off
+gives the same 31 weights, so no whole weight differs.
+
+The bench runs outside CI, because CI has no CPU time for a fourth transistor ramp
+(about 33 minutes here), and the locked row model_agreement stands in
+``signoff/pending`` for that reason.
+
+Planted fault
+-------------
+
+``tests/faults/comparator_pair_width.patch`` leaves MINN of the preamplifier pair at
+20 um while MINP is 28 um. The comparator then carries about 18 to 21 mV of systematic
+offset, at the edge of the calibration's 8 LSB headroom, and in the first mismatch
+sample at tt calibration clips, giving DNL 0.98 LSB and SNDR 51.5 dB
+(``signoff sim`` of the model bench on a patched copy, 2026-12-25). The sign-off run
+applies it against the sndr row.
+
+A first candidate shrank the sampler's boost capacitor to 8 by 1 um. It did not move
+any figure the wrong way: with a smaller boost the held samples showed less charge
+injection, and the third harmonic fell from -74 to -82 dBc. It was not kept.
