@@ -85,20 +85,70 @@ at four crossings, 644 at ff_hot_low and ss_passives_low). The misses are these:
   because ngspice had not finished after the 30-minute run limit. With the present
   decks each sleep run took about 1.5 minutes.
 
+The droop, HD3 and device-voltage columns above come from the sampling deck at
+reltol 1e-3. The deck now runs at 1e-4, which reads the third harmonic several dB
+higher and the device voltage about 0.07 V higher at tt
+(doc/notes/sampling-bench-tolerance.rst). The sampling bench ran again at the six
+crossings at 1e-4 on 2026-12-25 (``signoff sim sweeps/crossings.toml sampling``,
+``build/crossings4``):
+
+================== ======== ======== =========
+Crossing           droop    HD3      device V
+                   (LSB)    (dBc)    (V)
+================== ======== ======== =========
+ss_cold_low        0.0089   -84.8    2.097
+ff_hot_low         0.0105   -77.7    1.956
+ss_passives_low    0.0055   -85.6    2.083
+ff_passives_high   0.0121   -80.6    2.114
+vccd_low_vdda_high 0.0056   -74.9    2.114
+vccd_high_vdda_low 0.0113   -78.9    2.052
+Limit              0.25     -68      1.98
+================== ======== ======== =========
+
+The droop and third harmonic hold at every crossing, and the device voltage is
+missed at five of six, as at the three corners (``signoff/pending``).
+
 Mismatch sweep
 --------------
 
-``make corners`` runs ramp, sleep and wake at tt, ss and ff, each at the corner and
-with four fixed-seed mismatch samples, through ``sweeps/corners.toml`` (rows
-function_mismatch, powerdown_mismatch and wake_mismatch). signoff draws the kit's
-mismatch models for each sample.
+``make corners`` runs ramp, sleep and wake at tt, ss and ff, each with four
+fixed-seed mismatch samples of the kit's models (comparator, switches, drivers and
+both extracted arrays), through ``sweeps/corners.toml`` (rows function_mismatch,
+powerdown_mismatch and wake_mismatch). The configuration includes the converter's
+cells and benches but not the locked rows, so the nominal runs that CI makes are not
+repeated. The run of 2026-12-25 (``build/corners``, started 03:52, five runs side by
+side, ended 05:44) made all 36 runs on the extracted array and the schematics of
+every other block:
 
-The sweep was started on 2026-12-24 and stopped after about 50 minutes, before any
-ramp had finished, to leave the machine to the sign-off run. It has not been run
-since the converter decks became more than twice as fast. In the sign-off run of
-2026-12-25 a ramp took 42 to 46 minutes and a wake about 10, beside other runs, so
-the 45 runs of the sweep (the 9 corner runs and 36 samples) need about 14
-CPU-hours, close to two hours on 8 cores. No mismatch result of the whole converter
-exists yet, and the sweep stands in ``signoff/pending`` as mismatch_corners. The
-comparator offset, which mismatch sets alone, is a row of the sign-off run
-(comparator_offset, 16 samples at tt, doc/comparator.rst).
+====== ====== ========= ======== ========= ======== ===================================
+Corner Sample Ramp fit  Power    Sleep     Wake     Wake codes
+              (LSB)     (uW)     (uA)      (us)
+====== ====== ========= ======== ========= ======== ===================================
+tt     1      0.471     76.2     0.0006    1.198    642 eight times
+tt     2      0.431     76.3     0.0013    1.198    643 eight times
+tt     3      0.425     77.1     0.0014    1.198    643 eight times
+tt     4      0.428     77.3     0.0013    1.198    644 eight times
+ss     1      0.425     72.4     0.0011    1.198    642 eight times
+ss     2      0.431     72.6     0.0008    1.198    643 eight times
+ss     3      0.431     73.4     0.0003    1.198    643 eight times
+ss     4      0.425     73.5     0.0009    1.198    644 eight times
+ff     1      0.462     80.1     0.0042    1.198    642 eight times
+ff     2      0.431     80.4     0.0037    1.198    643, then 644 seven times
+ff     3      0.425     81.2     0.0036    1.198    643 eight times
+ff     4      0.428     81.4     0.0038    1.198    644 eight times
+Limit         1.0       225      2         2
+====== ====== ========= ======== ========= ======== ===================================
+
+Every run meets its row. The sleep current is taken at 85 C and the power row holds
+only at tt, 1.8 V; it is listed at every corner for comparison. In every ramp the
+controller stored whole weights of 31 units for all 31 elements (``weights.txt`` of
+each run folder), with CAL_DONE at 33.75 us, and the 16 codes cross 465, 496 and 527
+with the offset of the sample moving them by one or two codes (tt sample 1: 458 463
+467 472 476 481 486 490 495 499 504 508 513 518 522 527). The wake codes follow the
+sample's offset in the same way, and in ff sample 2 the first code sat one below the
+settled one.
+
+The ramps took about 43 minutes each, with five to seven simulations side by side. The comparator
+offset, which mismatch sets alone, is also a row of the sign-off run
+(comparator_offset, 16 samples at tt, doc/comparator.rst), and the model bench draws
+four samples at each corner in CI (doc/model.rst).

@@ -189,7 +189,7 @@ def main():
     stamp = datetime.datetime.fromtimestamp(report.stat().st_mtime, datetime.timezone.utc)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
-    run_name = f"signoff run signoff/rhinocal.toml of {stamp:%Y-%m-%d %H:%M} UTC at commit {commit}"
+    run_name = f"signoff run signoff/rhinocal.toml finished {stamp:%Y-%m-%d %H:%M} UTC at commit {commit}"
 
     benches = row_benches(configuration_text(ROOT / "signoff" / "rhinocal.toml"))
     results = read_table(signoff / "spec" / "table.md")

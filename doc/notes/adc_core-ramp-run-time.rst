@@ -105,3 +105,7 @@ Transparent huge pages for ngspice's heap (GLIBC_TUNABLES=glibc.malloc.hugetlb=1
 exported by the Makefile) leave the iterations unchanged and cut the time of the
 1.6 us deck from 90 s to 83 s in two pairs of runs side by side, since most of the
 misses above also missed the page tables.
+
+In the fresh-clone run of 2026-12-25 on commit 79a959e, with huge pages, the model
+bench and the flow, the three ramps took 31 to 34 minutes each and the whole run
+175.2 CPU-minutes (README).
