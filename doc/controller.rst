@@ -189,8 +189,11 @@ out[91] and CAL_ERR out[92]. A deck instantiates it as::
 
 ``tb/adc_ctl_wake.sv`` (module ``adc_ctl_wake``) has the same ports. When RST_N
 rises it writes prefix sums of 31-unit elements and CAL_DONE into the controller,
-so the wake and sleep benches start converting without a calibration. Both builds
-use CAL_REPEATS = 1.
+so the wake and sleep benches start converting without a calibration. The ramp's
+build, ``build/rtl/adc_ctl.vvp``, has ``tb/adc_ctl_record.sv`` (module
+``adc_ctl_record``) on top, which writes each measured weight in 1/16 unit and, once
+CAL_DONE rises, the 31 prefix sums into ``weights.txt`` of the run folder, for the
+agreement bench. Every build uses CAL_REPEATS = 1.
 
 Two properties of the bridges must be kept. The adc_bridge must have one threshold
 (``in_low = in_high``), and the dac_bridge edges of 100 to 300 ps must be set

@@ -149,8 +149,8 @@ stands in ``signoff/pending`` under the key given.
        CI keeps the short mismatch run (comparator_offset, 16 samples at tt). The
        array is extracted once, in about 2 CPU-seconds.
      - The CPU time of a fresh-clone ``.ci/run``, recorded in the README: 175.2
-       CPU-minutes and 39.9 minutes on 8 cores with the model bench and the flow,
-       ramps of 31 to 34 minutes. The agreement bench's fourth ramp runs outside CI
+       and 178.0 CPU-minutes in two runs of about 40 minutes on 8 cores with the
+       model bench and the flow, ramps of 30 to 36 minutes. The agreement bench's fourth ramp runs outside CI
        (``make agreement``), since an earlier run with ramps of 42 to 46 minutes
        took 191.7 CPU-minutes without the model and the flow.
    * - 15

@@ -15,6 +15,7 @@ from .waves import WaveError, code_columns, read_table, run_post
 ROOT = Path(__file__).resolve().parent.parent
 ELEMENTS = 31
 
+
 def ramp_deck(header, netlist):
     """The ramp bench's deck with the corner's header and cells, and its includes made absolute."""
     lines = (ROOT / "benches" / "ramp.sp").read_text().splitlines()

@@ -108,4 +108,5 @@ misses above also missed the page tables.
 
 In the fresh-clone run of 2026-12-25 on commit 79a959e, with huge pages, the model
 bench and the flow, the three ramps took 31 to 34 minutes each and the whole run
-175.2 CPU-minutes (README).
+175.2 CPU-minutes, and on the next commit, alone on the machine, 30 to 36 minutes
+and 178.0 CPU-minutes (README).

@@ -95,6 +95,11 @@ the flow 14.5 minutes (about 23 CPU-minutes on two threads), each of the 12 mode
 runs under a minute, and the three planted faults 2.4 minutes. For its first 10
 minutes the last runs of the mismatch sweep shared the machine.
 
+The same `.ci/run` on a fresh clone of the next commit, 0178195, which changes only
+documents, the open list and the datasheet, ran alone on the machine (started 06:19,
+8 cores, HOME empty) and gave the same figures in 40.7 minutes and 178.0
+CPU-minutes, with ramps of 30 to 36 minutes.
+
 The margin is small and the time is not fixed. An earlier fresh-clone run of
 2026-12-25 with fewer benches (no model and no flow) took 50.7 minutes and 191.7
 CPU-minutes on 8 cores, with ramps of 42 to 46 minutes, and one on two cores
