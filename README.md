@@ -71,8 +71,8 @@ The ramp's 16 codes at tt are 459 464 468 473 477 482 487 491 496 500 505 510 51
 33.75 us, and the controller stored whole weights of 31 units for every element.
 Every sample of the model also calibrated to 31 on every element, so its figures
 before and after calibration are the same (doc/model.rst). The agreement row comes
-from `make agreement` of 2026-12-25 on the commit before this one, with the same
-decks, and stands in `signoff/pending` because it runs outside CI. device_voltage is
+from `make agreement` of 2026-12-25, run on the decks, model and controller build of
+commit 79a959e before it was committed, and stands in `signoff/pending` because it runs outside CI. device_voltage is
 missed at every corner since the sampling deck runs at reltol 1e-4
 (doc/notes/sampling-bench-tolerance.rst) and stands there with its figures.
 
@@ -98,7 +98,9 @@ minutes the last runs of the mismatch sweep shared the machine.
 The same `.ci/run` on a fresh clone of the next commit, 0178195, which changes only
 documents, the open list and the datasheet, ran alone on the machine (started 06:19,
 8 cores, HOME empty) and gave the same figures in 40.7 minutes and 178.0
-CPU-minutes, with ramps of 30 to 36 minutes.
+CPU-minutes, with ramps of 30 to 36 minutes. A third fresh-clone run, of commit
+285a665 (started 07:03, alone on the machine), gave the same figures in 40.2 minutes
+and 175.6 CPU-minutes. The last commit after it changes only this file.
 
 The margin is small and the time is not fixed. An earlier fresh-clone run of
 2026-12-25 with fewer benches (no model and no flow) took 50.7 minutes and 191.7
