@@ -100,7 +100,9 @@ documents, the open list and the datasheet, ran alone on the machine (started 06
 8 cores, HOME empty) and gave the same figures in 40.7 minutes and 178.0
 CPU-minutes, with ramps of 30 to 36 minutes. A third fresh-clone run, of commit
 285a665 (started 07:03, alone on the machine), gave the same figures in 40.2 minutes
-and 175.6 CPU-minutes. The last commit after it changes only this file.
+and 175.6 CPU-minutes. A fourth, of commit 329f3a0 (started 07:46, alone on the
+machine, HOME empty, /usr/bin/time), gave the same figures in 36.2 minutes and 155.8
+CPU-minutes. The commit after it changes only this file.
 
 The margin is small and the time is not fixed. An earlier fresh-clone run of
 2026-12-25 with fewer benches (no model and no flow) took 50.7 minutes and 191.7
