@@ -4,6 +4,10 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/rhinocal.toml
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
+# the converter decks are bound by memory: eight of them side by side each took about 1.6
+# times as long as one alone, four 1.2 times (doc/notes/adc_core-ramp-run-time.rst), so the
+# sign-off runs at most four tools at once
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); if [ $$n -gt 4 ]; then n=4; fi; echo $$n)
 
 # ngspice walks some 350 MB of device and model structures in every iteration of a
 # converter deck; transparent huge pages for its heap cut that deck's time by about 9%
@@ -43,9 +47,9 @@ crossings: netlists rtl array
 model: netlists rtl array
 	signoff sim $(CONFIG) model --corner tt,ss,ff -j $(JOBS) --out build/model
 
-# the ramp deck at tt and the model with noise off on its sampled inputs, outside CI
+# the ramp deck at tt and the model with noise off on its sampled inputs, alone
 agreement: netlists rtl array
-	signoff sim sweeps/agreement.toml agreement --corner tt --out build/agreement
+	signoff sim $(CONFIG) agreement --corner tt --out build/agreement
 
 # doc/datasheet.rst and its plots, from the last sign-off run
 datasheet: build/signoff/rhinocal/report.json
@@ -59,8 +63,8 @@ test: netlists rtl
 	$(MAKE) --no-print-directory logic-bench reset-test
 
 signoff: netlists rtl array
-	signoff run signoff/cdac.toml
-	signoff run $(CONFIG)
+	signoff run -j $(SIGNOFF_JOBS) signoff/cdac.toml
+	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
 
 pending:
 	@cat signoff/pending

@@ -13,6 +13,11 @@
 * bench held one code at tt for 1.2 to 1.35 times the run time, and KLU wins most of that back
 .options xtrtol=3 klu
 
+* xmu below a half damps the trapezoidal rule's own ringing a little. At 0.4 the wake deck at
+* tt took 13% fewer iterations and gave the same eight codes and wake time as at 0.5
+* (doc/notes/adc_core-ramp-run-time.rst)
+.options xmu=0.4
+
 * bypass reuses a device's last evaluation while its terminals stand still, which
 * spares most of the 76 reference drivers in every step and saves about a fifth
 .options bypass=1

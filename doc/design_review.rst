@@ -137,10 +137,9 @@ stands in ``signoff/pending`` under the key given.
      - high
      - The ramp's bench wrapper records the stored weights, the agreement bench
        converts with them, and the model's own calibration is compared separately.
-     - ``make agreement`` (sweeps/agreement.toml), outside CI because CI has no CPU
-       time for a fourth ramp. It prints code_error_max and the count of whole
-       weights that the model's own calibration gets differently. The locked row
-       stands in ``signoff/pending`` until it runs in CI.
+     - The agreement bench in CI (and ``make agreement`` alone). It prints
+       code_error_max for the locked row model_agreement and the count of whole
+       weights that the model's own calibration gets differently.
    * - 14
      - Mismatch ramps, extractions, model runs and fault reruns in CI would pass
        the 180 CPU-minutes that a 2-core machine allows.

@@ -11,18 +11,17 @@ and power rows then have no figure.
 The first 4 us of the ramp deck (0.5 us before EN, then calibration) were timed at
 tt, one thread each, with up to seven runs sharing the machine:
 
-============================================ ==========
-Deck settings                                Minutes
-============================================ ==========
-schematic array, xtrtol 7, sparse solver     6.2
-schematic array, xtrtol 3, KLU               6.6
-extracted array, xtrtol 7, KLU               6.1
-extracted array, xtrtol 7, sparse solver     8.3
-extracted array, xtrtol 3, KLU               8.5
-extracted array, xtrtol 3, sparse solver     10.7
-extracted array, xtrtol 3, KLU, the first
-cut's bootstrap_switch, cm_switch, dac_driver 8.3
-============================================ ==========
+============================================================== ==========
+Deck settings                                                  Minutes
+============================================================== ==========
+schematic array, xtrtol 7, sparse solver                       6.2
+schematic array, xtrtol 3, KLU                                 6.6
+extracted array, xtrtol 7, KLU                                 6.1
+extracted array, xtrtol 7, sparse solver                       8.3
+extracted array, xtrtol 3, KLU                                 8.5
+extracted array, xtrtol 3, sparse solver                       10.7
+extracted array, xtrtol 3, KLU, first-cut switches and drivers 8.3
+============================================================== ==========
 
 The extracted array costs about 1.35 times the schematic one, xtrtol 3 about 1.35
 times xtrtol 7, and KLU saves about a fifth. The sampler and driver changes cost
@@ -90,6 +89,10 @@ chgtol 3e-13                                           9698       not tried furt
 chgtol 1e-12                                           7491       not tried further
 step cap (tmax) 2 ns instead of 5 ns                   15706      more
 step cap (tmax) 1 ns instead of 5 ns                   17184      more
+method gear instead of trapezoidal                     19100      more
+bridge edges 500 ps instead of 200 ps                  15784      more
+xmu 0.4 instead of 0.5                                 13555      adopted, see below
+bridge edges 500 ps and xmu 0.4                        13919      not adopted
 VREF lead 0.1 nH (diagnostic only)                     15238      VREF does not matter
 all three supply leads 0.1 nH (diagnostic only)        12473      VDDA and VCCD cost 19%
 ====================================================== ========== ======================
@@ -101,6 +104,22 @@ The whole wake deck at tt with chgtol 1e-13 gave the codes 646 646 646 640 646 6
 looser charge tolerance moves decisions by more than an LSB and none was adopted.
 The bench's 2 nH leads are part of the bench conditions and stay.
 
+xmu is the trapezoidal rule's coefficient: below one half it adds a little of the
+backward Euler rule's damping, which quiets the rule's own ringing after each edge
+without loosening the step control. The whole wake deck at tt (the deck of the
+sign-off run of commit 329f3a0, run by hand with the three settings side by side) gave:
+
+========== ========== ================ ======================== =========
+xmu        Iterations CPU-seconds      Codes                    wake_us
+========== ========== ================ ======================== =========
+0.5        92858      292              643 eight times          1.1979
+0.4        80601      245              643 eight times          1.1979
+0.3        80852      241              643 eight times          1.1979
+========== ========== ================ ======================== =========
+
+The converter decks (ramp, sleep, wake and the agreement bench's ramp) run at 0.4
+since (benches/controller.inc); the block decks keep the plain trapezoidal rule.
+
 Transparent huge pages for ngspice's heap (GLIBC_TUNABLES=glibc.malloc.hugetlb=1,
 exported by the Makefile) leave the iterations unchanged and cut the time of the
 1.6 us deck from 90 s to 83 s in two pairs of runs side by side, since most of the
@@ -110,3 +129,31 @@ In the fresh-clone run of 2026-12-25 on commit 79a959e, with huge pages, the mod
 bench and the flow, the three ramps took 31 to 34 minutes each and the whole run
 175.2 CPU-minutes, and on the next commit, alone on the machine, 30 to 36 minutes
 and 178.0 CPU-minutes (README).
+
+Decks side by side
+------------------
+
+The first 1.6 us of the ramp deck at tt (the deck of the sign-off run of commit
+329f3a0, 15318 iterations, huge pages) were run by hand on this 8-core machine with
+one, two, four, six and eight copies started at once, timing each copy's user time:
+
+=============== ===================================
+Copies at once  CPU-seconds of each copy
+=============== ===================================
+1               44.1, 48.1, 38.8 (three runs)
+2               56.6, 58.2
+4               55.9, 56.5, 55.3, 55.1; 50.3, 52.0, 49.7, 51.0
+6               68.2, 66.6, 65.7, 65.8, 68.5, 68.8
+8               68.8, 71.2, 69.4, 71.7, 73.4, 70.1, 69.7, 71.3
+=============== ===================================
+
+The machine's own spread is large (a single copy took 39 to 48 seconds), but eight
+copies side by side each took about 1.6 times as long as one alone and four about 1.2
+times. Each copy holds about 350 MB and walks most of it in every iteration, so the
+copies share the 8 MB cache and the memory's bandwidth. The sign-off therefore runs at
+most four tools at once (``SIGNOFF_JOBS`` in the Makefile, which passes ``-j`` to
+``signoff run``); a 2-core machine runs two. The whole ramp deck gains less from this
+than the short decks: the agreement bench's ramp at tt, run alone on the machine by
+``make agreement`` before xmu was changed, took 29 minutes, against 27 to 31 minutes
+for the ramps of the CI run of commit 329f3a0, which for most of their time shared the
+machine with two to four other tools.
