@@ -47,9 +47,9 @@ crossings: netlists rtl array
 model: netlists rtl array
 	signoff sim $(CONFIG) model --corner tt,ss,ff -j $(JOBS) --out build/model
 
-# the ramp deck at tt and the model with noise off on its sampled inputs, alone
+# the ramp deck at tt and the model with noise off on its sampled inputs, outside CI
 agreement: netlists rtl array
-	signoff sim $(CONFIG) agreement --corner tt --out build/agreement
+	signoff sim sweeps/agreement.toml agreement --corner tt --out build/agreement
 
 # doc/datasheet.rst and its plots, from the last sign-off run
 datasheet: build/signoff/rhinocal/report.json

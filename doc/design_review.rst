@@ -137,9 +137,11 @@ stands in ``signoff/pending`` under the key given.
      - high
      - The ramp's bench wrapper records the stored weights, the agreement bench
        converts with them, and the model's own calibration is compared separately.
-     - The agreement bench in CI (and ``make agreement`` alone). It prints
-       code_error_max for the locked row model_agreement and the count of whole
-       weights that the model's own calibration gets differently.
+     - ``make agreement`` (sweeps/agreement.toml), outside CI: with it the
+       fresh-clone CI run of commit 74ad52e took 188.1 CPU-minutes. It prints
+       code_error_max (1 code, met) and the count of whole weights that the model's
+       own calibration gets differently (none). The locked row stands in
+       ``signoff/pending`` until it runs in CI.
    * - 14
      - Mismatch ramps, extractions, model runs and fault reruns in CI would pass
        the 180 CPU-minutes that a 2-core machine allows.

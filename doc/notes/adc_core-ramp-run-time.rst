@@ -157,3 +157,28 @@ than the short decks: the agreement bench's ramp at tt, run alone on the machine
 ``make agreement`` before xmu was changed, took 29 minutes, against 27 to 31 minutes
 for the ramps of the CI run of commit 329f3a0, which for most of their time shared the
 machine with two to four other tools.
+
+The fourth ramp
+---------------
+
+The agreement bench runs the ramp deck once more at tt. Three attempts were made to
+make room for it in CI's 180 CPU-minutes:
+
+1. Looser tolerances (abstol, vntol, chgtol; the table above). Only chgtol saved
+   much, and it moved a wake decision by six codes, so none was adopted.
+2. Transparent huge pages for ngspice's heap: about 9% off every deck, adopted.
+   The fresh-clone CI runs of commits 79a959e to 329f3a0, without the agreement
+   bench, then took 155.8 to 178.0 CPU-minutes.
+3. xmu 0.4 in the converter decks and at most four tools at once, both adopted. The
+   ramp bench at tt then took 25.5 minutes alone (``make typ``), with the same
+   16 codes, fit_error_lsb 0.4309 and power_uw 77.31 against 77.11. With the
+   agreement bench in ``signoff/rhinocal.toml``, the fresh-clone ``.ci/run`` of
+   commit 74ad52e (8 cores, HOME empty, alone on the machine) passed with every
+   row met but device_voltage, and code_error_max of 1, yet took 60.2 minutes and
+   188.1 CPU-minutes: the three ramps 31.2 minutes each side by side, the agreement
+   bench 25.3, the wakes 14.8 together, the flow 13.7 on two threads, and the three
+   planted faults 6 minutes on the clock. Its ramp at ff gave 500 where the runs at
+   xmu 0.5 gave 501 for the tenth code, and fit_error_lsb 0.4779 against 0.474.
+
+The agreement bench therefore stays outside CI (``make agreement``), and its row
+stands in ``signoff/pending`` with its figure.

@@ -64,7 +64,7 @@ datasheet, doc/datasheet.rst, is generated from the same run (`make datasheet`).
 | unknown outputs after reset | 0 | 0 | | | logic | reset (Icarus) |
 | routing violations of the controller | 0 | 0 | | | controller layout | flow (OpenROAD) |
 | worst slack at the slow / fast Liberty corner, 5% derate | at least 0 ns | 0.624 / 0.207 ns | | | controller layout | flow (OpenROAD) |
-| model against the typical ramp, largest code difference | at most 1 code | 1 code | | | transistors and model | agreement |
+| model against the typical ramp, largest code difference | at most 1 code | 1 code | | | transistors and model | agreement, outside CI |
 
 The ramp's 16 codes at tt are 459 464 468 473 477 482 487 491 496 500 505 510 514
 519 523 528, crossing the major transitions at 465, 496 and 527, with CAL_DONE at
@@ -72,7 +72,7 @@ The ramp's 16 codes at tt are 459 464 468 473 477 482 487 491 496 500 505 510 51
 Every sample of the model also calibrated to 31 on every element, so its figures
 before and after calibration are the same (doc/model.rst). The agreement row comes
 from `make agreement` of 2026-12-25, run on the decks, model and controller build of
-commit 79a959e before it was committed; the agreement bench now runs in CI. device_voltage is
+commit 79a959e before it was committed, and stands in `signoff/pending` because it runs outside CI. device_voltage is
 missed at every corner since the sampling deck runs at reltol 1e-4
 (doc/notes/sampling-bench-tolerance.rst) and stands there with its figures.
 
@@ -110,8 +110,7 @@ CPU-minutes on 8 cores, with ramps of 42 to 46 minutes, and one on two cores
 (taskset) took 95.1 minutes and 178.4 CPU-minutes. The time of an ngspice iteration
 on this machine varied by up to two times between runs, and the ramp deck simulates
 808 clock cycles at 3 to 4 CPU-seconds each on the extracted array
-(doc/notes/adc_core-ramp-run-time.rst). These runs kept the agreement bench's fourth
-ramp out of CI, which now runs it (see below).
+(doc/notes/adc_core-ramp-run-time.rst).
 
 ## Set-up
 
@@ -132,8 +131,8 @@ signed off, and `SIGNOFF OPEN` means that everything that failed stands in
 Other targets are `make array` (the array's layout, build/array/cdac.gds), `make
 model` (the model bench at tt, ss and ff with four mismatch samples each, printing
 DNL, INL and SNDR before and after calibration and leaving the curves in each run
-folder), `make agreement` (the agreement bench alone: the ramp deck at tt against the
-model with noise off), `make datasheet` (doc/datasheet.rst and its plots from the last
+folder), `make agreement` (the ramp deck at tt against the model with noise off,
+outside CI), `make datasheet` (doc/datasheet.rst and its plots from the last
 sign-off run, which it starts if there is none), `make corners` (ramp, sleep and
 wake at tt, ss and ff with four mismatch samples each, side by side on the cores),
 `make crossings` (each block's shortest bench at six crossings of process,
