@@ -149,11 +149,11 @@ stands in ``signoff/pending`` under the key given.
      - Mismatch sweeps of the whole converter run in ``make corners`` outside CI.
        CI keeps the short mismatch run (comparator_offset, 16 samples at tt). The
        array is extracted once, in about 2 CPU-seconds.
-     - The CPU time of a fresh-clone ``.ci/run``, recorded in the README: 175.2
-       and 178.0 CPU-minutes in two runs of about 40 minutes on 8 cores with the
-       model bench and the flow, ramps of 30 to 36 minutes. The agreement bench's fourth ramp runs outside CI
-       (``make agreement``), since an earlier run with ramps of 42 to 46 minutes
-       took 191.7 CPU-minutes without the model and the flow.
+     - The CPU time of a fresh-clone ``.ci/run``, recorded in the README: 162.2
+       CPU-minutes in 50.1 minutes on 8 cores (commit fd8794c, at most four tools
+       at once, ramps of 30 to 32 minutes). The agreement bench's fourth ramp runs
+       outside CI (``make agreement``), since the run of commit 74ad52e with it
+       took 188.1 CPU-minutes.
    * - 15
      - A row bounding level errors against a line through the end levels let an
        element at 31.39 units, or 31.2 units on every element, pass.

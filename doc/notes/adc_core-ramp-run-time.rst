@@ -181,4 +181,9 @@ make room for it in CI's 180 CPU-minutes:
    xmu 0.5 gave 501 for the tenth code, and fit_error_lsb 0.4779 against 0.474.
 
 The agreement bench therefore stays outside CI (``make agreement``), and its row
-stands in ``signoff/pending`` with its figure.
+stands in ``signoff/pending`` with its figure. The fresh-clone ``.ci/run`` of the next
+commit, fd8794c, without it, took 50.1 minutes and 162.2 CPU-minutes, with ramps of 30
+to 32 minutes side by side. In whole CI runs the cap of four tools did not show the
+gain of the hand-timed decks: those ramps took as long as the ramps of the runs of
+79a959e to 329f3a0 at xmu 0.5 with every core in use (27 to 36 minutes), and the
+spread of the machine is larger than the difference.

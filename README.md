@@ -29,8 +29,8 @@ sum of the measured weights.
 
 ## Results
 
-Every figure below comes from the sign-off run of a fresh clone of commit 79a959e on
-2026-12-25 (`.ci/run`, started 05:34 on 8 cores, which runs `signoff run
+Every figure below comes from the sign-off run of a fresh clone of commit fd8794c on
+2026-12-25 (`.ci/run`, started 11:24 on 8 cores, which runs `signoff run
 signoff/cdac.toml`, then `signoff run signoff/rhinocal.toml`), at the corners of the
 locked limits: tt (1.8 V, 27 C), ss (1.62 V, -20 C) and ff (1.98 V, 85 C). The
 capacitor array of both sides is the extracted layout of one side (`make array`).
@@ -43,9 +43,9 @@ datasheet, doc/datasheet.rst, is generated from the same run (`make datasheet`).
 
 | Row | Limit | tt | ss | ff | View | Bench |
 |---|---|---|---|---|---|---|
-| function_tt, function_corners: ramp codes from their least-squares line | at most 1 LSB | 0.431 LSB | 0.471 LSB | 0.474 LSB | extracted array | ramp |
-| power at 1 MS/s | at most 225 uW | 77.1 uW | | | extracted array | ramp |
-| power-down current at 85 C | at most 2 uA | 0.0013 uA | 0.0009 uA | 0.0026 uA | extracted array | sleep |
+| function_tt, function_corners: ramp codes from their least-squares line | at most 1 LSB | 0.431 LSB | 0.471 LSB | 0.478 LSB | extracted array | ramp |
+| power at 1 MS/s | at most 225 uW | 77.3 uW | | | extracted array | ramp |
+| power-down current at 85 C | at most 2 uA | 0.0011 uA | 0.0008 uA | 0.0029 uA | extracted array | sleep |
 | wake to the first code within one code of settled | at most 2 us | 1.198 us | 1.198 us | 1.198 us | extracted array | wake |
 | comparator input noise, simulated preamplifier and latch, -20 C / 85 C | at most 0.6 mV | 0.150 / 0.207 mV | 0.136 / 0.187 mV | 0.168 / 0.233 mV | schematic | comparator_noise |
 | DNL after calibration, worst of 4 samples | at most 0.5 LSB | 0.083 LSB | 0.065 LSB | 0.104 LSB | model, extracted array | model |
@@ -72,7 +72,9 @@ The ramp's 16 codes at tt are 459 464 468 473 477 482 487 491 496 500 505 510 51
 Every sample of the model also calibrated to 31 on every element, so its figures
 before and after calibration are the same (doc/model.rst). The agreement row comes
 from `make agreement` of 2026-12-25, run on the decks, model and controller build of
-commit 79a959e before it was committed, and stands in `signoff/pending` because it runs outside CI. device_voltage is
+commit 79a959e before it was committed; the agreement bench gave the same 1 code in the
+fresh-clone CI run of commit 74ad52e, which held it in CI but took 188.1 CPU-minutes,
+so it runs outside CI and stands in `signoff/pending`. device_voltage is
 missed at every corner since the sampling deck runs at reltol 1e-4
 (doc/notes/sampling-bench-tolerance.rst) and stands there with its figures.
 
@@ -87,30 +89,28 @@ doc/model.rst and the controller's flow in doc/controller.rst.
 
 ### Run time
 
-The fresh-clone `.ci/run` above (8 cores, HOME empty, timed by /usr/bin/time) took
-39.9 minutes on the clock and 175.2 CPU-minutes (user and system time of every
-process), within the 180 CPU-minutes that a 2-core machine allows for 120 minutes.
-Its three ramps took 31 to 34 minutes each, the wakes 6 to 7, the sleeps 2 to 3,
-the flow 14.5 minutes (about 23 CPU-minutes on two threads), each of the 12 model
-runs under a minute, and the three planted faults 2.4 minutes. For its first 10
-minutes the last runs of the mismatch sweep shared the machine.
+The fresh-clone `.ci/run` above (commit fd8794c, 8 cores, HOME empty, alone on the
+machine, timed by /usr/bin/time) took 50.1 minutes on the clock and 162.2
+CPU-minutes (user and system time of every process), within the 180 CPU-minutes that
+a 2-core machine allows for 120 minutes. `make signoff` ran at most four tools at once
+and the converter decks ran at xmu 0.4 (doc/notes/adc_core-ramp-run-time.rst). Its
+three ramps took 30 to 32 minutes each side by side, the wakes 5 to 6, the sleeps 1.5,
+the flow 14.1 minutes on two threads, each of the 12 model runs under a minute, and
+the three planted faults 4.9 minutes on the clock. This commit was not run on two
+cores; there the sign-off runs two tools at once, and its 162.2 CPU-minutes take at
+least 81 minutes. The commit after fd8794c changes only documents: this file, the
+datasheet generated from that run, its two plots and the notes.
 
-The same `.ci/run` on a fresh clone of the next commit, 0178195, which changes only
-documents, the open list and the datasheet, ran alone on the machine (started 06:19,
-8 cores, HOME empty) and gave the same figures in 40.7 minutes and 178.0
-CPU-minutes, with ramps of 30 to 36 minutes. A third fresh-clone run, of commit
-285a665 (started 07:03, alone on the machine), gave the same figures in 40.2 minutes
-and 175.6 CPU-minutes. A fourth, of commit 329f3a0 (started 07:46, alone on the
-machine, HOME empty, /usr/bin/time), gave the same figures in 36.2 minutes and 155.8
-CPU-minutes. The commit after it changes only this file.
-
-The margin is small and the time is not fixed. An earlier fresh-clone run of
-2026-12-25 with fewer benches (no model and no flow) took 50.7 minutes and 191.7
-CPU-minutes on 8 cores, with ramps of 42 to 46 minutes, and one on two cores
-(taskset) took 95.1 minutes and 178.4 CPU-minutes. The time of an ngspice iteration
-on this machine varied by up to two times between runs, and the ramp deck simulates
-808 clock cycles at 3 to 4 CPU-seconds each on the extracted array
-(doc/notes/adc_core-ramp-run-time.rst).
+With the agreement bench in CI, the same run of commit 74ad52e took 60.2 minutes and
+188.1 CPU-minutes, over the limit, so that bench runs outside CI (`make agreement`).
+Earlier fresh-clone runs, without the agreement bench, at xmu 0.5 and with every core
+in use, took 36 to 41 minutes and 155.8 to 178.0 CPU-minutes (commits 79a959e to
+329f3a0); one of 2026-12-25 with fewer benches (no model and no flow) took 191.7
+CPU-minutes on 8 cores and, held to two cores by taskset, 95.1 minutes and 178.4
+CPU-minutes. The time of an ngspice iteration on this machine varied by up to two
+times between runs, and the ramp deck simulates 808 clock cycles at 2 to 4
+CPU-seconds each on the extracted array (doc/notes/adc_core-ramp-run-time.rst), so
+the margin is not fixed.
 
 ## Set-up
 
