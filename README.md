@@ -98,8 +98,9 @@ three ramps took 30 to 32 minutes each side by side, the wakes 5 to 6, the sleep
 the flow 14.1 minutes on two threads, each of the 12 model runs under a minute, and
 the three planted faults 4.9 minutes on the clock. This commit was not run on two
 cores; there the sign-off runs two tools at once, and its 162.2 CPU-minutes take at
-least 81 minutes. The commit after fd8794c changes only documents: this file, the
-datasheet generated from that run, its two plots and the notes.
+least 81 minutes. The commits after fd8794c change only documents (this file, the
+datasheet generated from that run, its two plots and the notes) and a comment in
+sweeps/agreement.toml, which CI does not use.
 
 With the agreement bench in CI, the same run of commit 74ad52e took 60.2 minutes and
 188.1 CPU-minutes, over the limit, so that bench runs outside CI (`make agreement`).
