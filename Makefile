@@ -4,9 +4,10 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/rhinocal.toml
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
-# the converter decks are bound by memory: eight of them side by side each took about 1.6
-# times as long as one alone, four 1.2 times (doc/notes/adc_core-ramp-run-time.rst), so the
-# sign-off runs at most four tools at once
+# the converter decks are bound by memory: in hand-timed runs eight of them side by side
+# each took about 1.6 times as long as one alone, four 1.2 times, so the sign-off runs at
+# most four tools at once; whole CI runs did not show the gain beyond the machine's spread
+# (doc/notes/adc_core-ramp-run-time.rst)
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); if [ $$n -gt 4 ]; then n=4; fi; echo $$n)
 
 # ngspice walks some 350 MB of device and model structures in every iteration of a
