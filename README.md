@@ -89,18 +89,23 @@ doc/model.rst and the controller's flow in doc/controller.rst.
 
 ### Run time
 
-The fresh-clone `.ci/run` above (commit fd8794c, 8 cores, HOME empty, alone on the
-machine, timed by /usr/bin/time) took 50.1 minutes on the clock and 162.2
-CPU-minutes (user and system time of every process), within the 180 CPU-minutes that
-a 2-core machine allows for 120 minutes. `make signoff` ran at most four tools at once
-and the converter decks ran at xmu 0.4 (doc/notes/adc_core-ramp-run-time.rst). Its
-three ramps took 30 to 32 minutes each side by side, the wakes 5 to 6, the sleeps 1.5,
-the flow 14.1 minutes on two threads, each of the 12 model runs under a minute, and
-the three planted faults 4.9 minutes on the clock. This commit was not run on two
-cores; there the sign-off runs two tools at once, and its 162.2 CPU-minutes take at
-least 81 minutes. The commits after fd8794c change only documents (this file, the
-datasheet generated from that run, its two plots and the notes) and a comment in
-sweeps/agreement.toml, which CI does not use.
+The last fresh-clone `.ci/run`, of commit baedf80 (which changes only documents and
+comments after fd8794c; started 12:16 on 8 cores, HOME empty, alone on the machine,
+timed by /usr/bin/time), exited 0 with cdac SIGNOFF PASS, rhinocal SIGNOFF OPEN and
+every figure of the table above unchanged. It took 44.4 minutes on the clock and
+136.6 CPU-minutes (user and system time of every process: 8105.0 s and 91.6 s),
+within the 180 CPU-minutes that a 2-core machine allows for 120 minutes. Its three
+ramps took 23 to 25 minutes each side by side, the wakes 3.4 to 4.1, and the three
+planted faults 5.2 minutes on the clock. `make signoff` ran at most four tools at once
+and the converter decks ran at xmu 0.4 (doc/notes/adc_core-ramp-run-time.rst). This
+commit was not run on two cores; there the sign-off runs two tools at once, and
+136.6 CPU-minutes take at least 68 minutes. The commit after it changes only this
+file.
+
+The run of fd8794c, which made the table, took 50.1 minutes and 162.2 CPU-minutes,
+with ramps of 30 to 32 minutes, wakes of 5 to 6, sleeps of 1.5, the flow 14.1 minutes
+on two threads, each of the 12 model runs under a minute, and the three planted
+faults 4.9 minutes: the same work as baedf80, so the difference is the machine's.
 
 With the agreement bench in CI, the same run of commit 74ad52e took 60.2 minutes and
 188.1 CPU-minutes, over the limit, so that bench runs outside CI (`make agreement`).
