@@ -4,11 +4,10 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/rhinocal.toml
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
-# the converter decks are bound by memory: in hand-timed runs eight of them side by side
-# each took about 1.6 times as long as one alone, four 1.2 times, so the sign-off runs at
-# most four tools at once; whole CI runs did not show the gain beyond the machine's spread
-# (doc/notes/adc_core-ramp-run-time.rst)
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); if [ $$n -gt 4 ]; then n=4; fi; echo $$n)
+# one tool a core: whole CI runs held to four tools at once saved no CPU time beyond the
+# machine's spread, took 6 to 10 minutes longer, and started the agreement bench's ramp
+# only once the three ramp benches had ended (doc/notes/adc_core-ramp-run-time.rst)
+SIGNOFF_JOBS ?= $(shell nproc)
 
 # ngspice walks some 350 MB of device and model structures in every iteration of a
 # converter deck; transparent huge pages for its heap cut that deck's time by about 9%
@@ -48,9 +47,9 @@ crossings: netlists rtl array
 model: netlists rtl array
 	signoff sim $(CONFIG) model --corner tt,ss,ff -j $(JOBS) --out build/model
 
-# the ramp deck at tt and the model with noise off on its sampled inputs, outside CI
+# the ramp deck at tt and the model with noise off on its sampled inputs, alone
 agreement: netlists rtl array
-	signoff sim sweeps/agreement.toml agreement --corner tt --out build/agreement
+	signoff sim $(CONFIG) agreement --corner tt --out build/agreement
 
 # doc/datasheet.rst and its plots, from the last sign-off run
 datasheet: build/signoff/rhinocal/report.json

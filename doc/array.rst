@@ -163,6 +163,14 @@ unit_ff                                      12.373    14.497    10.528
 Capacitance of all lines to TOP              12.38 pF  14.50 pF  10.53 pF
 ============================================ ========= ========= ========= ===========
 
+signoff extracts the layout once, at nominal, for every corner. The MIM units follow
+the corner through their model (unit_ff), but the extracted wiring does not, so
+top_wiring_ff reads 161.5 fF at tt, ss and ff alike, and the wiring part of each
+line's weight and of C_P is the nominal one at ss and ff too. The figures at ss and ff
+therefore describe those corners only in part. The wiring is about a fifth of each
+weight, and a uniform change of it scales every element and bit alike, so its effect
+on dnl_lsb and inl_lsb is estimated at well under 0.1 LSB.
+
 Every thermometer element stores 31. Their excess over 31 units lies between -0.058
 and +0.001 LSB at tt (-0.069 to +0.001 at ff), and the worst step is the boundary
 into T6 (from code 185). The binary steps are within 0.005 LSB of one LSB, and CE

@@ -137,14 +137,12 @@ stands in ``signoff/pending`` under the key given.
      - high
      - The ramp's bench wrapper records the stored weights, the agreement bench
        converts with them, and the model's own calibration is compared separately.
-     - ``make agreement`` (sweeps/agreement.toml), outside CI: with it the
-       fresh-clone CI run of commit 74ad52e took 188.1 CPU-minutes. It prints
-       code_error_max (1 code, met) and the count of whole weights that the model's
-       own calibration gets differently (none). The locked row stands in
-       ``signoff/pending`` until it runs in CI.
+     - The agreement bench at tt in CI (locked row model_agreement). It prints
+       code_error_max and the count of whole weights that the model's own
+       calibration gets differently (doc/model.rst).
    * - 14
      - Mismatch ramps, extractions, model runs and fault reruns in CI would pass
-       the 180 CPU-minutes that a 2-core machine allows.
+       the CPU time that CI may use.
      - high
      - Mismatch sweeps of the whole converter run in ``make corners`` outside CI.
        CI keeps the short mismatch run (comparator_offset, 16 samples at tt). The

@@ -70,7 +70,8 @@ show. The LSB is 2.338 to 2.349 mV and C_P 290 to 316 fF over the corners.
 Agreement with the transistors
 ------------------------------
 
-``make agreement`` (``sweeps/agreement.toml``) runs the ramp deck at tt through the
+The agreement bench (``agreement`` in ``signoff/rhinocal.toml``, or ``make agreement``
+alone) runs the ramp deck at tt through the
 controller build that records the weights it stores (``tb/adc_ctl_record.sv``),
 simulates the model's blocks at the same corner, and converts the 16 sampled inputs
 with the recorded weights and the model's noise off. The run of 2026-12-25
@@ -87,11 +88,10 @@ between the two rather than a wrong weight. The transistors stored 31 units for
 every element, and the model's own calibration with CAL_REPEATS = 1 and noise off
 gives the same 31 weights, so no whole weight differs.
 
-The bench takes as long as the ramp bench, 25 to 31 minutes at tt. It ran in CI once,
-in the fresh-clone run of commit 74ad52e, and gave the same codes, weights and
-code_error_max of 1 there, but that run took 188.1 CPU-minutes, over the 180 that CI
-may use (doc/notes/adc_core-ramp-run-time.rst). The bench therefore runs outside CI,
-and the locked row model_agreement stands in ``signoff/pending`` with these figures.
+The bench takes as long as the ramp bench, 23 to 31 minutes at tt, and runs in CI
+beside the three ramps (doc/notes/adc_core-ramp-run-time.rst, "The agreement bench in
+CI"). The fresh-clone run of commit 74ad52e gave the same codes, weights and
+code_error_max of 1.
 
 Planted fault
 -------------

@@ -28,7 +28,7 @@ times xtrtol 7, and KLU saves about a fifth. The sampler and driver changes cost
 nothing measurable. The same deck run to 8 us (extracted array, xtrtol 7, sparse
 solver) took 13.4 minutes, so calibration costs about 1.3 minutes a microsecond,
 and the whole ramp about an hour a corner at these settings. At that cost the three
-ramps alone take more than the 180 CPU-minutes that CI may use.
+ramps alone take more than CI's budget of CPU time (then 180 CPU-minutes, now 200).
 
 Counting the steps found the cause. Between edges the step stayed near 0.15 ns,
 capped at first by the tran command's 0.2 ns step and, once the cap was raised, by
@@ -151,8 +151,8 @@ The machine's own spread is large (a single copy took 39 to 48 seconds), but eig
 copies side by side each took about 1.6 times as long as one alone and four about 1.2
 times. Each copy holds about 350 MB and walks most of it in every iteration, so the
 copies share the 8 MB cache and the memory's bandwidth. The sign-off therefore runs at
-most four tools at once (``SIGNOFF_JOBS`` in the Makefile, which passes ``-j`` to
-``signoff run``); a 2-core machine runs two. The whole ramp deck gains less from this
+most four tools at once for a time (``SIGNOFF_JOBS`` in the Makefile, which passes
+``-j`` to ``signoff run``). The whole ramp deck gains less from this
 than the short decks: the agreement bench's ramp at tt, run alone on the machine by
 ``make agreement`` before xmu was changed, took 29 minutes, against 27 to 31 minutes
 for the ramps of the CI run of commit 329f3a0, which for most of their time shared the
@@ -162,7 +162,7 @@ The fourth ramp
 ---------------
 
 The agreement bench runs the ramp deck once more at tt. Three attempts were made to
-make room for it in CI's 180 CPU-minutes:
+make room for it in CI's budget, which was then 180 CPU-minutes:
 
 1. Looser tolerances (abstol, vntol, chgtol; the table above). Only chgtol saved
    much, and it moved a wake decision by six codes, so none was adopted.
@@ -187,3 +187,22 @@ to 32 minutes side by side. In whole CI runs the cap of four tools did not show 
 gain of the hand-timed decks: those ramps took as long as the ramps of the runs of
 79a959e to 329f3a0 at xmu 0.5 with every core in use (27 to 36 minutes), and the
 spread of the machine is larger than the difference.
+
+The agreement bench in CI
+-------------------------
+
+CI's budget is now 60 minutes on 8 cores, half of CI's 120-minute limit, and at most
+200 CPU-minutes. The fresh-clone run of commit bd9c3a0 took 42.5 minutes and 135.6
+CPU-minutes without the agreement bench, and ``make agreement`` alone took 22.9
+CPU-minutes, so the bench is back in ``signoff/rhinocal.toml``.
+
+signoff hands its tools the cores in the order of the locked rows, and the agreement
+row comes after the ramp, sleep, wake, noise and twelve model runs. At four tools at
+once the three ramps hold three cores for some 25 minutes while the fourth works
+through the short benches, so the agreement bench's ramp starts only when the ramps
+end. That is why the run of 74ad52e took 60.2 minutes. Whole CI runs gave no sign that
+the cap saves CPU time: 155.8 to 178.0 CPU-minutes on every core at xmu 0.5 (which costs
+about 13% more iterations in the converter decks) against 135.6 to 162.2 at four tools
+and xmu 0.4. The sign-off therefore runs one tool a core again (``SIGNOFF_JOBS`` is the
+number of cores), and the agreement bench starts within the first minutes beside the
+three ramps.
