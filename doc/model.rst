@@ -67,6 +67,80 @@ its whole weight would change. The calibration is what holds the converter to th
 figures when an element does move, as the logic bench's spread and stepped arrays
 show. The LSB is 2.338 to 2.349 mV and C_P 290 to 316 fF over the corners.
 
+Calibration range
+-----------------
+
+Every run of the model bench also calibrates its own blocks with errors added to the
+elements T1 to T31 (``rhinocal/calibration_range.py``) and converts the same ramp and
+sine as the model. An error is counted in units of its own side, the binary
+sub-array's capacitance over 31, and is added on top of the line capacitances that the
+block runs measured. The random cases scale one fixed draw (seed 2026) for each side
+to 0.07 (the kit's matching), 0.25, 0.5, 1 and 2 units rms, so they differ in size
+alone. The gradient runs from -0.75 unit on T1 to +0.75 unit on T31 on both sides.
+A gradient across the die cancels within each element under the common-centroid
+placement, so this case stands for an error that follows the switching order.
+
+The bench writes ``calibration_range.txt`` into its run folder, with one line a case:
+
+========================= ===========================================================
+Column                    Content
+========================= ===========================================================
+largest_element_units     largest element step, in binary units of both sides
+reading_error_units       largest difference between an element's stored reading
+                          (1/16 unit) and its step
+weight_min, weight_max    stored whole weights
+dnl_before_lsb to         peak DNL, peak INL, missing codes and SNDR, before and after
+sndr_after_db             calibration
+========================= ===========================================================
+
+It prints ``calibration_range_units``, the largest random size up to which every
+random case meets the dnl, missing_codes and sndr rows after calibration, with the
+limits read from ``signoff/rhinocal.limits.toml``. The figure is 0 when the smallest
+size misses. The gradient is reported but does not count in it, and no row judges
+the figure.
+
+``signoff sim signoff/rhinocal.toml model --corner tt --samples 0`` on 2026-12-25
+(``build/range_tt``, model on block runs at tt, extracted array, no mismatch
+samples) gave the following, plotted in ``doc/calibration_range.png``:
+
+============ ======= ======= ====== ===== ====== ===== ======= ====== =====
+Case         Largest Stored  DNL    DNL   INL    INL   Missing SNDR   SNDR
+             element weights before after before after after   before after
+============ ======= ======= ====== ===== ====== ===== ======= ====== =====
+0.07 rms     31.09   31      0.112  0.112 0.197  0.197 0       60.25  60.25
+0.25 rms     31.37   31      0.365  0.365 0.637  0.637 0       59.32  59.32
+0.5 rms      31.75   30-32   0.742  0.463 1.399  1.178 0       56.89  57.16
+1 rms        32.52   30-33   1.513  1.000 2.947  1.059 2       52.31  57.05
+2 rms        34.06   29-34   3.009  2.061 6.002  2.130 8       46.65  56.60
+gradient 1.5 31.74   30-32   0.763  0.461 6.032  2.197 0       44.63  52.37
+============ ======= ======= ====== ===== ====== ===== ======= ====== =====
+
+DNL and INL are in LSB and SNDR in dB. The figures after calibration meet the three
+rows up to 0.5 unit rms in this run. The same bench at tt, ss and ff with four
+mismatch samples each (``signoff sim signoff/rhinocal.toml model --corner tt,ss,ff
+-j 2``, 2026-12-25, ``build/range_corners``) gave a calibration range of 0.07 to 0.5
+unit rms at tt and 0.25 to 0.5 unit rms at ss and ff. Over those 12 runs:
+
+* Up to 0.25 unit rms every element stores 31 in 11 runs, and the figures are those of
+  the nominal weights. In tt sample 3 an element of 31.38 units stores 32, and peak DNL
+  rises from 0.39 to 0.62 LSB (doc/notes/model-calibration-rounding.rst).
+* At 0.5 unit rms calibration lowers peak DNL from 0.74 to 0.77 LSB to 0.46 to 0.62 LSB,
+  within the dnl row in 5 of the 12 runs. In ss sample 2 it raises INL from 1.49 to
+  2.24 LSB and lowers SNDR from 56.7 to 54.5 dB.
+* At 1 and 2 units rms calibration holds SNDR at 53.9 to 58.1 dB against 46.5 to
+  52.3 dB before, but the largest elements store 33 and 34 and leave 1 to 8 codes
+  missing. An element above 32 units is wider than the 32 codes of the binary
+  sub-array, so its last code is wide or, once it stores 33, a code is missing,
+  whatever the calibration reads.
+* The gradient stores 30 to 32 and keeps SNDR at 50.3 to 53.1 dB after calibration, from
+  44.6 dB before. The residuals of the whole-unit weights add up along the switching
+  order to 1.6 to 2.4 LSB of INL.
+
+The calibration reads every element to within 0.24 unit in these runs. The cases add
+about 2.2 s (2.7 CPU-seconds) to a run of the bench. The run at tt without mismatch
+samples took 15.8 s before they were added and 15.3 s after, which lies within the
+spread between repeated runs.
+
 Agreement with the transistors
 ------------------------------
 

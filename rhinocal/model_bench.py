@@ -189,7 +189,7 @@ def run_deck(folder, name, header, netlist):
 
 
 def block_runs(folder, header, netlist, supply):
-    for stale in ("offset_trials.txt", "sampling.raw", "blocks.json"):
+    for stale in ("offset_trials.txt", "sampling.raw", "blocks.json", "calibration_range.txt"):
         (folder / stale).unlink(missing_ok=True)
 
     blocks = {}
@@ -246,6 +246,12 @@ def main(argv):
                             "--seed", seed or "0", "--curves", str(folder / "curves")], cwd=ROOT)
     if model.returncode != 0:
         sys.exit(f"model_bench: the model stopped with exit {model.returncode}")
+
+    # the same blocks with element errors of growing size
+    cases = subprocess.run([sys.executable, "-m", "rhinocal.calibration_range", str(folder / "blocks.json"),
+                            "--seed", seed or "0", "--table", str(folder / "calibration_range.txt")], cwd=ROOT)
+    if cases.returncode != 0:
+        sys.exit(f"model_bench: the calibration range stopped with exit {cases.returncode}")
 
 
 if __name__ == "__main__":

@@ -1,10 +1,11 @@
-"""Generates doc/datasheet.rst, doc/linearity.png and doc/spectrum.png from a sign-off run and its model runs."""
+"""Generates doc/datasheet.rst, doc/linearity.png, doc/spectrum.png and doc/calibration_range.png from a sign-off run."""
 
 import argparse
 import csv
 import datetime
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import matplotlib
@@ -14,6 +15,10 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT), str(ROOT / "scripts")]
+import plot_calibration_range  # noqa: E402
+from rhinocal import calibration_range  # noqa: E402
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 # benches whose decks hold the whole converter or the array, so the extracted array is in them
@@ -175,6 +180,60 @@ def model_summary(runs):
     return rows
 
 
+def range_rows(rows, limits):
+    """Rows of the calibration range table for the sheet, in the order of the run's table."""
+    cells = []
+    for row in rows:
+        size = f"{row['size_units']:g} rms" if row["kind"] == "random" else f"{row['size_units']:g} end to end"
+        cells.append([row["kind"], size, f"{row['largest_element_units']:.2f}",
+                      f"{row['weight_min']:.0f} to {row['weight_max']:.0f}",
+                      f"{row['dnl_before_lsb']:.3f}", f"{row['dnl_after_lsb']:.3f}",
+                      f"{row['inl_before_lsb']:.3f}", f"{row['inl_after_lsb']:.3f}",
+                      f"{row['missing_before']:.0f}", f"{row['missing_after']:.0f}",
+                      f"{row['sndr_before_db']:.1f}", f"{row['sndr_after_db']:.1f}",
+                      "met" if calibration_range.meets(row, limits) else "missed"])
+    return cells
+
+
+def worst_range(runs):
+    """Smallest calibration_range_units over the model runs; every run must have printed it."""
+    lacking = [name for name, figures in runs.items() if "calibration_range_units" not in figures]
+    if lacking:
+        raise DatasheetError(f"calibration_range_units missing in model run {', '.join(lacking)}")
+    return min(figures["calibration_range_units"] for figures in runs.values())
+
+
+def reach(units):
+    return f"up to {units:g} unit rms" if units else "at no size of the random errors"
+
+
+def calibration_range_section(signoff, out, run_name):
+    """The sheet's calibration range section, with its plot from the model run at tt."""
+    path, reached = plot_calibration_range.make(signoff, out / "calibration_range.png")
+    limits = calibration_range.row_limits()
+    runs = sample_runs(path.parent.parent)
+    text = ["Calibration range", "-----------------", "",
+            "Every run of the model bench also calibrates its blocks with errors added to the elements T1 to T31 "
+            "(rhinocal/calibration_range.py). An error is counted in units of its own side, the binary "
+            "sub-array's capacitance over 31. The random cases scale one fixed draw for each side, and the "
+            "gradient runs from -0.75 unit on T1 to +0.75 unit on T31 on both sides, along the switching order. "
+            "The largest element is the largest element step in binary units of both sides. The calibration "
+            "reads an element to about a quarter unit and rounds it to a whole weight, so an element near a "
+            "half-unit step can leave a step of more than half an LSB, and an element that stores 33 leaves a "
+            "code missing.", "",
+            f"Run {path.parent.name} of the model bench in the {run_name}:", "",
+            table(["Case", "Error (units)", "Largest element", "Stored weights", "DNL before", "DNL after",
+                   "INL before", "INL after", "Missing before", "Missing after", "SNDR before (dB)",
+                   "SNDR after (dB)", "dnl, missing_codes, sndr after"],
+                  range_rows(calibration_range.read_table(path), limits)),
+            f"After calibration the dnl, missing_codes and sndr rows are met {reach(reached)} in this run, and "
+            f"{reach(worst_range(runs))} in the worst of the {len(runs)} runs of the model bench.", "",
+            ".. figure:: calibration_range.png", "",
+            f"   SNDR and peak DNL before and after calibration against the element error (model, run "
+            f"{path.parent.name}, {run_name}).", ""]
+    return text
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--signoff", default="build/signoff/rhinocal")
@@ -289,6 +348,7 @@ def main():
              ".. figure:: spectrum.png", "", f"   Output spectrum at -1 dBFS near 500 kHz ({label}).", "",
              ".. figure:: array.png", "",
              "   One side's drawn array (make array, picture by scripts/plot_array.py).", ""]
+    text += calibration_range_section(signoff, out, run_name)
 
     pending = [line for line in (ROOT / "signoff" / "pending").read_text().splitlines()
                if line.strip() and not line.startswith("#")]
@@ -301,5 +361,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (DatasheetError, OSError, ValueError, KeyError) as error:
+    except (DatasheetError, plot_calibration_range.PlotError, calibration_range.ModelError, OSError, ValueError,
+            KeyError) as error:
         raise SystemExit(f"datasheet: {error}")

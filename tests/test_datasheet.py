@@ -41,3 +41,43 @@ def test_printed_figures(tmp_path):
     log = tmp_path / "command.log"
     log.write_text("deck offset: 6.1 s of CPU\ndnl_lsb = 0.0819\nsndr_db = -1.5e1\nweights: 31 31\n")
     assert datasheet.printed_figures(log) == {"dnl_lsb": 0.0819, "sndr_db": -15.0}
+
+
+def test_calibration_range_section(tmp_path):
+    table = Path(__file__).parent / "cases" / "calibration_range_tt.txt"
+    for name, reached in (("tt_sample_1", 0.5), ("tt_sample_2", 0.25), ("ss_sample_1", 1.0)):
+        folder = tmp_path / "spec" / "model" / name
+        folder.mkdir(parents=True)
+        (folder / "calibration_range.txt").write_text(table.read_text())
+        (folder / "command.log").write_text(f"dnl_lsb = 0.08\ncalibration_range_units = {reached}\n")
+    text = "\n".join(datasheet.calibration_range_section(tmp_path, tmp_path, "test run"))
+    assert (tmp_path / "calibration_range.png").exists()
+    assert "met up to 0.5 unit rms in this run, and up to 0.25 unit rms in the worst of the 3 runs" in text
+    assert "Run tt_sample_1 of the model bench in the test run" in text
+    # random 1 misses on its 2 missing codes, the gradient on SNDR
+    assert text.count("     - missed") == 3
+    assert text.count("     - met") == 3
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_range_takes_the_smallest_either_way(order):
+    runs = [("tt_sample_1", {"calibration_range_units": 0.5}), ("tt_sample_2", {"calibration_range_units": 0.07}),
+            ("ff_sample_1", {"calibration_range_units": 0.25})][::order]
+    assert datasheet.worst_range(dict(runs)) == 0.07
+
+
+def test_worst_range_fails_on_a_run_without_it():
+    runs = {"tt_sample_1": {"calibration_range_units": 0.5}, "tt_sample_2": {"dnl_lsb": 0.08}}
+    with pytest.raises(datasheet.DatasheetError, match="tt_sample_2"):
+        datasheet.worst_range(runs)
+
+
+def test_reach_of_no_size():
+    assert datasheet.reach(0.25) == "up to 0.25 unit rms"
+    assert datasheet.reach(0.0) == "at no size of the random errors"
+
+
+def test_calibration_range_section_without_a_table_fails(tmp_path):
+    (tmp_path / "spec" / "model" / "tt_sample_1").mkdir(parents=True)
+    with pytest.raises(datasheet.plot_calibration_range.ModelError):
+        datasheet.calibration_range_section(tmp_path, tmp_path, "test run")
