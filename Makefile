@@ -14,7 +14,7 @@ SIGNOFF_JOBS ?= $(shell n=$$(nproc); if [ $$n -gt 4 ]; then n=4; fi; echo $$n)
 # converter deck; transparent huge pages for its heap cut that deck's time by about 9%
 export GLIBC_TUNABLES := glibc.malloc.hugetlb=1
 
-.PHONY: all netlists typ corners crossings model agreement datasheet test signoff pending clean
+.PHONY: all netlists typ corners crossings model agreement calibration datasheet test signoff pending clean
 
 all: netlists rtl
 
@@ -51,6 +51,10 @@ model: netlists rtl array
 # the ramp deck at tt and the model with noise off on its sampled inputs, outside CI
 agreement: netlists rtl array
 	signoff sim sweeps/agreement.toml agreement --corner tt --out build/agreement
+
+# the same on a copy of the core whose bench adds capacitance to three element lines, outside CI
+calibration: netlists rtl array
+	signoff sim sweeps/calibration.toml calibration --corner tt --out build/calibration
 
 # doc/datasheet.rst and its plots, from the last sign-off run
 datasheet: build/signoff/rhinocal/report.json

@@ -13,18 +13,28 @@ from .ramp_fit import conversions
 from .waves import WaveError, code_columns, read_table, run_post
 
 ROOT = Path(__file__).resolve().parent.parent
+CORE = ROOT / "spice" / "adc_core.spice"
 ELEMENTS = 31
 
 
-def ramp_deck(header, netlist):
-    """The ramp bench's deck with the corner's header and cells, and its includes made absolute."""
+def ramp_deck(header, netlist, core=None):
+    """The ramp bench's deck with the corner's header and cells, and its includes made absolute.
+
+    core, when given, takes the place of spice/adc_core.spice.
+    """
     lines = (ROOT / "benches" / "ramp.sp").read_text().splitlines()
     body = []
+    replaced = False
     for line in lines[1:]:
         found = re.match(r"\.include\s+(\S+)\s*$", line, re.IGNORECASE)
         if found:
-            line = f".include {(ROOT / 'benches' / found.group(1)).resolve()}"
+            path = (ROOT / "benches" / found.group(1)).resolve()
+            if core is not None and path == CORE:
+                path, replaced = Path(core).resolve(), True
+            line = f".include {path}"
         body.append(line.replace("$ROOT", str(ROOT)))
+    if core is not None and not replaced:
+        raise WaveError("benches/ramp.sp does not include spice/adc_core.spice")
 
     # the corner's parameters come last, as signoff puts them, so they outrank the deck's defaults
     corner = [line for line in Path(header).read_text().splitlines() if line.lower().startswith(".param")]
@@ -33,9 +43,9 @@ def ramp_deck(header, netlist):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body[:-1], *corner, ".end"]) + "\n"
 
 
-def run_ramp(folder):
-    """Simulate the ramp deck in folder; the controller leaves weights.txt there."""
-    (folder / "ramp.sp").write_text(ramp_deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+def run_ramp(folder, core=None):
+    """Simulate the ramp deck in folder; the controller leaves weights.txt and decisions.txt there."""
+    (folder / "ramp.sp").write_text(ramp_deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], core))
     environment = model_bench.spice_environment(folder)
     with open(folder / "ramp.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "ramp.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,

@@ -168,11 +168,16 @@ def spice_environment(folder):
 
 
 def run_deck(folder, name, header, netlist):
-    """Writes and runs one deck in the run folder; its log text."""
+    """Writes and runs one deck of benches/model in the run folder; its log text."""
     template = (TEMPLATES / f"{name}.sp").read_text()
+    return run_text(folder, name, render(template, header, netlist))
+
+
+def run_text(folder, name, text):
+    """Writes the deck text as name.sp in the run folder and runs it; its log text."""
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
-    deck.write_text(render(template, header, netlist))
+    deck.write_text(text)
     log.unlink(missing_ok=True)
     before = child_cpu()
     process = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder, env=spice_environment(folder),

@@ -15,9 +15,10 @@ module adc_ctl_record #(
 
   // each measured weight in 1/16 unit as it is stored, then the prefix sums
   // that conversions use; the file lands in the run folder of the deck
-  integer file;
+  integer file, decisions;
 
   initial file = $fopen("weights.txt", "w");
+  initial decisions = $fopen("decisions.txt", "w");
 
   always @(posedge in[0]) begin
     if (ctl.controller.element_done && ctl.controller.en_sync) begin
@@ -25,6 +26,14 @@ module adc_ctl_record #(
         $fwrite(file, "weight 0 %0d\n", ctl.controller.ce_new);
       else
         $fwrite(file, "weight %0d %0d\n", ctl.controller.done_element, ctl.controller.element_new);
+    end
+  end
+
+  // level k and binary code b of each conversion, as DOUT takes them
+  always @(posedge in[0]) begin
+    if (ctl.controller.result_ready && ctl.controller.en_sync) begin
+      $fwrite(decisions, "conversion %0d %0d\n", ctl.controller.level, ctl.controller.bits);
+      $fflush(decisions);
     end
   end
 
