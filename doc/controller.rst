@@ -193,7 +193,9 @@ so the wake and sleep benches start converting without a calibration. The ramp's
 build, ``build/rtl/adc_ctl.vvp``, has ``tb/adc_ctl_record.sv`` (module
 ``adc_ctl_record``) on top, which writes each measured weight in 1/16 unit and, once
 CAL_DONE rises, the 31 prefix sums into ``weights.txt`` of the run folder, for the
-agreement bench. Every build uses CAL_REPEATS = 1.
+agreement bench. It also writes the level k and binary code b of every conversion
+into ``decisions.txt``, so that the calibration bench can read the same conversions
+with other weights. Every build uses CAL_REPEATS = 1.
 
 Two properties of the bridges must be kept. The adc_bridge must have one threshold
 (``in_low = in_high``), and the dac_bridge edges of 100 to 300 ps must be set

@@ -25,6 +25,7 @@ INTENDED = {14: 32, 15: 33, 16: 31}
 MEASURE_HZ = 1e6
 MARGIN_SPAN = 1.5
 MARGIN_STEP = 0.01
+MARGIN_LEAST = 0.2
 OFFSET_SPAN = 2e-3
 OFFSET_STEP = 10e-6
 
@@ -62,8 +63,7 @@ def added_elements(original, patched):
             raise WaveError(f"added line {statement!r} is not a capacitor between two nets")
         nodes = [word.lower() for word in words[1:3]]
         tops = [node for node in nodes if node in TOP_NETS]
-        lines = [LINE_NET.fullmatch(node) for node in nodes]
-        lines = [found for found in lines if found]
+        lines = [found for found in map(LINE_NET.fullmatch, nodes) if found]
         if len(tops) != 1 or len(lines) != 1 or TOP_NETS[tops[0]] != lines[0].group(1).lower():
             raise WaveError(f"added element {words[0]} does not join a line to its own side's top plate")
         key = (int(lines[0].group(2)), lines[0].group(1).lower())
@@ -99,7 +99,9 @@ def added_capacitance(figures, added):
     """{(line, side): farads} from the measurement deck's figures."""
     result = {}
     for line, side in added:
-        value = figures[f"added_{side}{line}"]
+        value = figures.get(f"added_{side}{line}")
+        if value is None:
+            raise WaveError(f"no capacitance read for the element added to line {line} of side {side}")
         if not 0 < value < 1e-12:
             raise WaveError(f"the element added to line {line} of side {side} reads {value:g} F")
         result[(line, side)] = value
@@ -117,6 +119,12 @@ def perturbed_blocks(blocks, capacitance):
 def unit_capacitance(blocks):
     """Mean capacitance of one binary unit over both sides."""
     return (blocks.line_cap_p[model.BINARY].sum() + blocks.line_cap_n[model.BINARY].sum()) / 62
+
+
+def unit_width(blocks):
+    """Input-referred width in V of one binary unit, the code step within a level."""
+    converter = model.Converter(blocks, noise=False)
+    return float(converter.line_step[model.BINARY].sum() / 31 / converter.gain)
 
 
 def expected_weights(blocks):
@@ -189,14 +197,22 @@ def matched_decisions(levels, bits, prefix, found):
     return levels, bits
 
 
-def step_error_max(inputs, codes, lsb):
-    """Largest deviation, in LSB, of the code step between consecutive conversions from their input step."""
+def transitions_crossed(levels, lines):
+    """The lines whose transition, from level line to line + 1, the conversions pass over."""
+    levels = np.asarray(levels, int)
+    if len(levels) == 0:
+        raise WaveError("no conversion to look for transitions in")
+    return [line for line in lines if levels.min() <= line < levels.max()]
+
+
+def step_error_max(inputs, codes, width):
+    """Largest deviation, in codes, of the code step between consecutive conversions from their input step."""
     inputs, codes = np.asarray(inputs, float), np.asarray(codes, float)
     if len(inputs) < 2 or inputs.shape != codes.shape:
         raise WaveError(f"{len(inputs)} inputs and {len(codes)} codes give no steps")
-    if not (lsb > 0 and np.isfinite(lsb)) or not np.all(np.isfinite(inputs)):
-        raise WaveError(f"an LSB of {lsb!r} V or an input that is not finite")
-    return float(np.max(np.abs(np.diff(codes) - np.diff(inputs) / lsb)))
+    if not (width > 0 and np.isfinite(width)) or not np.all(np.isfinite(inputs)):
+        raise WaveError(f"a code width of {width!r} V or an input that is not finite")
+    return float(np.max(np.abs(np.diff(codes) - np.diff(inputs) / width)))
 
 
 def element(line):
@@ -227,22 +243,28 @@ def main(folder, supply):
     unit = unit_capacitance(blocks)
     own = expected_weights(perturbed)
     lines = sorted({line for line, _ in added})
+    narrow = []
     for line in lines:
         lower, upper = weight_margin(perturbed, line)
         below, above = offset_window(perturbed, line)
         shown = ", ".join(f"{capacitance[(line, side)] * 1e15:.3f} fF on side {side}" for side in "pn")
         print(f"{element(line)} (line {line}): {shown}, "
-              f"{(capacitance[(line, 'p')] + capacitance[(line, 'n')]) / 2 / unit:.3f} unit; "
+              f"{(capacitance[(line, 'p')] + capacitance[(line, 'n')]) / 2 / unit:.3f} unit added; "
+              f"search inputs {own.inputs[line + 1][0]:.4f} and {own.inputs[line + 1][1]:.4f} units, "
               f"reading {own.sixteenths[line] / 16:.4f} units, whole weight {own.whole[line]}; "
               f"the weight holds for {reach_text(lower, MARGIN_SPAN)} unit less and "
               f"{reach_text(upper, MARGIN_SPAN)} unit more, and for {reach_text(below, OFFSET_SPAN, 1e3)} mV "
               f"less and {reach_text(above, OFFSET_SPAN, 1e3)} mV more comparator offset")
+        if min(MARGIN_SPAN if reach is None else reach for reach in (lower, upper)) < MARGIN_LEAST:
+            narrow.append(line)
     print(f"comparator offset of the block runs: {perturbed.comparator_offset * 1e3:.4f} mV")
-    print("counterweight search inputs: " + " ".join(f"{value:.4f}" for value in own.inputs[0]))
-    wrong = [line for line in lines if own.whole[line] != INTENDED.get(line)]
-    if sorted(lines) != sorted(INTENDED) or wrong:
+    print("counterweight search inputs: " + " ".join(f"{value:.4f}" for value in own.inputs[0]) +
+          f" units, W(CE) {own.ce_sixteenths / 16:.4f} units")
+    if lines != sorted(INTENDED) or any(own.whole[line] != INTENDED[line] for line in lines):
         raise WaveError(f"the added capacitance gives whole weights {[own.whole[line] for line in lines]} on lines "
                         f"{lines}, not the {INTENDED} that it was sized for")
+    if narrow:
+        raise WaveError(f"the expected weights of lines {narrow} change within {MARGIN_LEAST} unit")
     sys.stdout.flush()
 
     before = model_bench.child_cpu()
@@ -252,30 +274,36 @@ def main(folder, supply):
     threshold = supply / 2
     needed = [*code_columns(), "v(cal_done)", "v(sample_ctl)", "v(vinp_src)", "v(vinn_src)"]
     inputs, found = conversions(read_table(folder / "ramp_waves.txt", needed), threshold)
-    _, prefix = read_weights(folder / "weights.txt")
+    measured, prefix = read_weights(folder / "weights.txt")
     levels, bits = matched_decisions(*read_decisions(folder / "decisions.txt"), prefix, found)
     stored = whole_weights(prefix)
 
     # weights
     print("stored weights: " + " ".join(str(weight) for weight in stored))
     print("model weights: " + " ".join(str(weight) for weight in own.whole))
+    print("stored readings, CE first, in 1/16 unit: " + " ".join(str(measured[k]) for k in range(ELEMENTS + 1)))
+    print("model readings, CE first, in 1/16 unit: " + " ".join(str(value) for value in [own.ce_sixteenths,
+                                                                                          *own.sixteenths]))
     for line in lines:
         print(f"{element(line)}: stored {stored[line]}, expected {own.whole[line]}")
     print(f"stored_weights_expected = {sum(stored[line] == own.whole[line] for line in lines)}")
+    print(f"weights_differing = {sum(stored[line] != own.whole[line] for line in range(ELEMENTS))}")
 
     # codes against the model
     behavioural = model.convert_inputs(perturbed, inputs, prefix, noise=False)
+    print("levels: " + " ".join(str(level) for level in levels))
     print("transistor codes: " + " ".join(str(code) for code in found))
     print("model codes: " + " ".join(str(code) for code in behavioural))
     print(f"code_error_max = {code_error_max(found, behavioural)}")
+    print(f"transitions_crossed = {len(transitions_crossed(levels, lines))}")
 
     # the same decisions read with nominal and with stored weights
-    lsb = model.Converter(perturbed, noise=False).lsb
+    width = unit_width(perturbed)
     nominal = model.output_codes(levels, bits, model.NOMINAL_PREFIX)
     print("codes with nominal weights: " + " ".join(str(code) for code in nominal))
-    print(f"lsb_mv = {lsb * 1e3:.5f}")
-    print(f"step_error_nominal_lsb = {step_error_max(inputs, nominal, lsb):.3f}")
-    print(f"step_error_stored_lsb = {step_error_max(inputs, found, lsb):.3f}")
+    print(f"unit_mv = {width * 1e3:.5f}")
+    print(f"step_error_nominal = {step_error_max(inputs, nominal, width):.3f}")
+    print(f"step_error_stored = {step_error_max(inputs, found, width):.3f}")
 
 
 if __name__ == "__main__":
