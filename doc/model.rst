@@ -93,6 +93,75 @@ code_error_max of 1 there, but that run took 188.1 CPU-minutes, over the 180 tha
 may use (doc/notes/adc_core-ramp-run-time.rst). The bench therefore runs outside CI,
 and the locked row model_agreement stands in ``signoff/pending`` with these figures.
 
+Calibration of element errors
+-----------------------------
+
+A kit-matched element lies within about 0.1 unit of 31, so the ramp and the model
+samples never store another weight. ``make calibration`` (``sweeps/calibration.toml``,
+outside CI) therefore runs the agreement bench on a copy of the core with known element
+errors. ``benches/calibration/element_errors.patch`` is applied to a copy of
+``spice/adc_core.spice`` in the run folder and adds one cap_mim_m3_1 from the line of
+T15, T16 and T17 to its own top plate on each side. The product's netlist is not
+changed. The bench measures the added capacitors with an .ac at the corner, adds them
+to the line capacitances of the model's block runs and takes the model's own
+calibration at K = 1 with noise off. It stops before the ramp unless that calibration
+gives whole weights of 32, 33 and 31 and each of them holds for at least 0.2 unit of
+capacitance either way. The ramp then runs through the recording controller, which
+also writes the level and binary code of every conversion, so the same conversions
+can be read with nominal weights.
+
+The ramp's 16 conversions cross the level transitions 14 to 15, 15 to 16 and 16 to 17,
+whose code steps carry the weights of T15, T16 and T17. With the extracted array at
+tt a nominal element is searched at 22.95 to 23.01 units and CE at 7.996 units, so
+W(CE) is 7.75 and nominal elements read 30.5 to 31.0 units. The added capacitance
+puts each perturbed element's searches at the middle of a half-unit step, so its
+reading is a whole number, half a unit from a rounding step, and a W(CE) that reads
+0.25 unit higher (CE is 0.004 unit below a step, about 10 uV of comparator offset)
+leaves every whole weight in place. An earlier sizing of 0.90, 1.89 and 0.21 units
+gave readings of 31.5 and 32.5 units, on the rounding step, and was not run.
+
+The run of 2026-12-25 (``make calibration`` at tt on commit 7d66822, schematic with
+the extracted array, one ngspice thread, ``build/calibration``) took 7.4 CPU-minutes,
+7.1 of them in the ramp deck, and gave:
+
+======= ============ ============= ============== ============ ============ =============== ============
+Element Added each   Added (units) Search inputs  Model        Stored       Weight holds    Offset
+        side (fF)                  (units)        reading,     reading,     for (unit less, window (mV)
+                                                  whole        whole        more)
+======= ============ ============= ============== ============ ============ =============== ============
+T15     15.680       1.267         24.255, 24.252 32.0, 32     32.0, 32     0.76, 0.25      -0.58, +0.57
+T16     28.125       2.273         25.248, 25.246 33.0, 33     33.0, 33     0.75, 0.26      beyond ±2
+T17     3.026        0.245         23.252, 23.250 31.0, 31     31.0, 31     0.75, 0.26      -1.75, +0.58
+======= ============ ============= ============== ============ ============ =============== ============
+
+The last two columns give how far the element's capacitance, and the comparator offset
+from the 0.003 mV of the block runs, may move before the model's whole weight changes.
+The controller stored 31 for every other element, as the model does. Its readings
+differ from the model's on T3 (30.5 against 31.0 units) and T7 (30.75 against 31.0),
+whose searches lie within 0.006 unit of a step, and both round to 31.
+
+========================= ===================================================================
+Figure                    Value
+========================= ===================================================================
+stored_weights_expected   3 of 3 (calibration_weights, exactly 3)
+weights_differing         0 of 31
+code_error_max            1 code against the model (calibration_agreement, at most 1)
+transitions_crossed       3 of 3
+step_error_nominal        2.613 codes, read with nominal weights of 31
+step_error_stored         0.613 codes, read with the stored weights
+unit_mv                   2.33632 mV, the input-referred binary unit of the perturbed model
+Transistor codes          462 467 471 476 481 485 490 495 499 504 508 513 517 522 527 531
+Model codes               463 467 472 476 481 485 490 495 499 504 508 513 517 522 527 531
+Nominal weights           462 466 470 475 480 484 489 494 496 501 505 510 514 519 524 528
+========================= ===================================================================
+
+The sampled inputs step by 4.613 units, so a correct code step reads 0.387 above or
+0.613 below that. With nominal weights the step across the T15 transition is 4 codes
+(0.613 low instead of 0.387 high) and the step across T16 is 2 codes (2.613 low).
+The stored weights give 5 and 4 codes there, within the quantisation. T17 stores 31,
+so its step is the same either way. The two codes that differ from the model read one
+lower on the transistors, as in the agreement run.
+
 Planted fault
 -------------
 
