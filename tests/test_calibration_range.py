@@ -37,8 +37,8 @@ def test_errors_in_each_sides_own_unit():
     errors_n = np.zeros(31)
     errors_n[30] = -2.0
     changed = calibration_range.with_errors(blocks, errors_p, errors_n)
-    assert changed.line_cap_p[0] - blocks.line_cap_p[0] == pytest.approx(10e-15, rel=1e-9)
-    assert changed.line_cap_n[30] - blocks.line_cap_n[30] == pytest.approx(-22e-15, rel=1e-9)
+    assert changed.line_cap_p[0] - blocks.line_cap_p[0] == pytest.approx(10e-15, rel=1e-9, abs=0)
+    assert changed.line_cap_n[30] - blocks.line_cap_n[30] == pytest.approx(-22e-15, rel=1e-9, abs=0)
     assert np.array_equal(changed.line_cap_p[1:], blocks.line_cap_p[1:])
     assert np.array_equal(changed.line_cap_n[:30], blocks.line_cap_n[:30])
     assert np.array_equal(changed.line_cap_n[31:], blocks.line_cap_n[31:])

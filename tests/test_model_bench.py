@@ -33,9 +33,9 @@ def test_recorded_top_plates():
     blocks = model_bench.top_plates(model_bench.read_figures(top_plates_log(), LINE_NAMES))
     assert blocks["top_parasitic_p"] == pytest.approx(302.98910e-15, abs=0.001e-15)
     assert blocks["top_parasitic_n"] == pytest.approx(302.98906e-15, abs=0.001e-15)
-    assert blocks["line_cap_p"][0] == pytest.approx(383.3528e-15, rel=1e-9)
-    assert blocks["line_cap_p"][36] == pytest.approx(12.3768e-15, rel=1e-9)
-    assert sum(blocks["line_cap_n"]) == pytest.approx(12.37733926e-12, rel=1e-9)
+    assert blocks["line_cap_p"][0] == pytest.approx(383.3528e-15, rel=1e-9, abs=0)
+    assert blocks["line_cap_p"][36] == pytest.approx(12.3768e-15, rel=1e-9, abs=0)
+    assert sum(blocks["line_cap_n"]) == pytest.approx(12.37733926e-12, rel=1e-9, abs=0)
     assert len(blocks["line_cap_p"]) == len(blocks["line_cap_n"]) == 38
 
 
