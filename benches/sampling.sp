@@ -42,13 +42,16 @@ xdecap VDDA 0 VREF VCCD 0 decap
 xcdacp TOPP 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VREF VREF VREF VREF VREF VREF VREF VREF VREF VREF VREF VREF VREF VREF VREF VREF VREF VREF VREF VREF 0 0 cdac
 xcdacn TOPN 0 VREF VREF VREF VREF VREF VREF VREF VREF VREF VREF VREF VREF VREF VREF VREF VREF 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cdac
 
-* every node of the samplers and the tie, for their device voltages
+* every node of the samplers, the tie and the comparator, for their device voltages
 .save v(VDDA) v(VINP) v(VINN) v(VCM) v(CM_EN) v(sample) v(strobe) v(TOPP) v(TOPN) v(vinp_src) v(vinn_src)
 .save v(xswp.sample_b) v(xswp.sample_d) v(xswp.sample_c) v(xswp.boot) v(xswp.cap_top) v(xswp.cap_bot)
 + v(xswp.pgate) v(xswp.casc)
 + v(xswn.sample_b) v(xswn.sample_d) v(xswn.sample_c) v(xswn.boot) v(xswn.cap_top) v(xswn.cap_bot)
 + v(xswn.pgate) v(xswn.casc)
 + v(xcm.en_b) v(xcm.en_d) v(xcm.en_c) v(xcm.boot) v(xcm.cap_top) v(xcm.cap_bot) v(xcm.pgate) v(xcm.casc)
++ v(IBIAS) v(outp) v(outn) v(xcmp.tail) v(xcmp.amp_p) v(xcmp.amp_n) v(xcmp.latch_tail) v(xcmp.latch_p)
++ v(xcmp.latch_n) v(xcmp.set_n) v(xcmp.reset_n) v(xcmp.set) v(xcmp.reset) v(xcmp.set_buf_n) v(xcmp.reset_buf_n)
++ v(xcmp.nand_p) v(xcmp.nand_n)
 
 .control
 set num_threads=1

@@ -12,8 +12,8 @@ from pathlib import Path
 import numpy as np
 
 from .offset import OffsetError, offset, read_trials
-from .sampling import harmonics, read_raw
-from .waves import WaveError, edges
+from .sampling import harmonics
+from .waves import WaveError, edges, read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATES = ROOT / "benches" / "model"

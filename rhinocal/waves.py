@@ -1,6 +1,8 @@
-"""Reading ngspice wrdata tables and the converter's digital outputs in them."""
+"""Reading ngspice wrdata tables and raw files, and the converter's digital outputs in them."""
 
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -33,6 +35,43 @@ def read_table(path, needed):
         columns[name] = rows[:, lowered.index(name.lower())]
     if np.any(np.diff(columns["time"]) < 0):
         raise WaveError(f"{path}: time runs backwards")
+    return columns
+
+
+def read_raw(path):
+    """Vectors of an ngspice binary raw file by lower-case name, with v( ) taken off."""
+    try:
+        data = Path(path).read_bytes()
+    except OSError as error:
+        raise WaveError(f"cannot read {path}: {error}") from None
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise WaveError(f"{path}: not a binary raw file")
+    header = data[:marker].decode("ascii", "replace").splitlines()
+    try:
+        variables = int(next(line for line in header if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in header if line.startswith("No. Points:")).split(":")[1])
+        start = header.index("Variables:") + 1
+    except (StopIteration, ValueError):
+        raise WaveError(f"{path}: header without variables or points") from None
+    if any(line.startswith("Flags:") and "complex" in line for line in header):
+        raise WaveError(f"{path}: complex data, a transient was expected")
+    rows = [line.split() for line in header[start:start + variables]]
+    if len(rows) != variables or any(len(row) < 2 for row in rows):
+        raise WaveError(f"{path}: {len(rows)} variable lines for {variables} variables")
+    names = [row[1].lower() for row in rows]
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) < 8 * variables * points or points < 2:
+        raise WaveError(f"{path}: {len(body)} bytes hold fewer than {points} points of {variables} vectors")
+    values = np.frombuffer(body, dtype="<f8", count=variables * points).reshape(points, variables)
+    if not np.all(np.isfinite(values)):
+        raise WaveError(f"{path}: a value is not finite")
+    columns = {}
+    for index, name in enumerate(names):
+        match = re.fullmatch(r"v\((.*)\)", name)
+        columns[match.group(1) if match else name] = values[:, index]
+    if "time" not in columns or np.any(np.diff(columns["time"]) <= 0):
+        raise WaveError(f"{path}: no time vector, or time does not run forwards")
     return columns
 
 

@@ -14,6 +14,16 @@ def table(path, columns):
         np.savetxt(stream, rows, fmt="%.9e")
 
 
+def write_raw(path, columns):
+    """An ngspice binary raw file of real vectors, time first."""
+    names = list(columns)
+    rows = np.column_stack([np.asarray(columns[name], float) for name in names])
+    header = ["Title: synthetic", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {rows.shape[0]}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(names)]
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + rows.astype("<f8").tobytes())
+
+
 def converter_waves(path, found, inputs, cal_done_at=2e-6, first_valid=3e-6, extra=None):
     """One VALID pulse a microsecond, DOUT held from each pulse, SAMPLE falling 10.5 cycles before each pulse."""
     time = np.arange(0, first_valid + len(found) * 1e-6 + 1e-6, 1e-9)

@@ -2,18 +2,9 @@ import numpy as np
 import pytest
 
 from rhinocal import sampling
-from rhinocal.sampling import (LSB_V, WaveError, device_stress, harmonics, held_values, parse_netlist, read_raw,
-                               stressed_devices)
-
-
-
-def write_raw(path, columns):
-    names = list(columns)
-    rows = np.column_stack([np.asarray(columns[name], float) for name in names])
-    header = ["Title: synthetic", "Plotname: Transient Analysis", "Flags: real",
-              f"No. Variables: {len(names)}", f"No. Points: {rows.shape[0]}", "Variables:"]
-    header += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(names)]
-    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + rows.astype("<f8").tobytes())
+from rhinocal.sampling import LSB_V, harmonics, held_values
+from rhinocal.waves import WaveError, read_raw
+from synthetic import write_raw
 
 
 def coherent(level_db, sign=1, count=17, cycles=8, amplitude=1.07):
@@ -82,63 +73,7 @@ XMS VOUT boot VIN cap_bot sky130_fd_pr__nfet_01v8 L=0.15 W=6 ad='int((nf+1)/2) *
 XM3 cap_top boot VDDA cap_top sky130_fd_pr__pfet_01v8 L=0.15 W=1
 + nf=1
 .ends
-.subckt other A B
-XM1 A B A 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1
-.ends
-xswp vdda 0 sample inp topp bootstrap_switch
-xo inp vdda other
 """
-
-
-def test_devices_found_inside_the_stressed_cells_only():
-    devices = stressed_devices(*parse_netlist(NETLIST))
-    assert [(path, nodes) for path, _, nodes in devices] == [
-        ("xswp.xms", {"d": "topp", "g": "xswp.boot", "s": "inp", "b": "xswp.cap_bot"}),
-        ("xswp.xm3", {"d": "xswp.cap_top", "g": "xswp.boot", "s": "vdda", "b": "xswp.cap_top"}),
-    ]
-
-
-def stress_columns(gate_drain, cap_top):
-    time = np.linspace(0, 1e-6, 101)
-    boot = np.full_like(time, 2.5)
-    return {"time": time, "vdda": np.full_like(time, 1.8), "inp": np.full_like(time, 0.9),
-            "topp": boot - gate_drain * (time == 0.5e-6), "xswp.boot": boot,
-            "xswp.cap_bot": np.full_like(time, 0.9), "xswp.cap_top": np.full_like(time, cap_top)}
-
-
-def test_worst_pair_found_in_both_orders():
-    devices = stressed_devices(*parse_netlist(NETLIST))
-    value, device, pair, moment = device_stress(stress_columns(2.2, 0.5), devices)
-    assert (round(value, 6), device, pair, moment) == (2.2, "xswp.xms", "gd", pytest.approx(0.5e-6))
-    value, device, pair, _ = device_stress(stress_columns(1.0, 0.2), devices)
-    assert (round(value, 6), device) == (2.3, "xswp.xm3")
-    assert pair in ("gd", "gb")
-
-
-def test_unsaved_node_fails():
-    devices = stressed_devices(*parse_netlist(NETLIST))
-    columns = stress_columns(1.0, 2.5)
-    del columns["xswp.cap_top"]
-    with pytest.raises(WaveError, match="nodes not saved"):
-        device_stress(columns, devices)
-
-
-def test_raw_round_trip_and_garbled_files(tmp_path):
-    time = np.linspace(0, 1e-6, 11)
-    write_raw(tmp_path / "good.raw", {"time": time, "v(topp)": time * 2})
-    columns = read_raw(tmp_path / "good.raw")
-    assert columns["topp"] == pytest.approx(time * 2)
-    with pytest.raises(WaveError, match="cannot read"):
-        read_raw(tmp_path / "absent.raw")
-    header = "Title: sampling bench, cut short\nPlotname: Transient Analysis\nFlags: real\n"
-    header += "No. Variables: 3\nNo. Points: 40\nVariables:\n\t0\ttime\ttime\n\t1\tv(topp)\tvoltage\nBinary:\n"
-    (tmp_path / "garbled.raw").write_bytes(header.encode() + bytes(10))
-    with pytest.raises(WaveError):
-        read_raw(tmp_path / "garbled.raw")
-    data = (tmp_path / "good.raw").read_bytes()
-    (tmp_path / "short.raw").write_bytes(data[:-40])
-    with pytest.raises(WaveError, match="bytes hold fewer"):
-        read_raw(tmp_path / "short.raw")
 
 
 def synthetic_run(folder, hd3_db=-75.0, gain=0.995, drop_node=None):
@@ -163,7 +98,7 @@ def synthetic_run(folder, hd3_db=-75.0, gain=0.995, drop_node=None):
     if drop_node:
         del columns[drop_node]
     write_raw(folder / "sampling.raw", columns)
-    (folder / "cells.spice").write_text(NETLIST.split("xswp")[0])
+    (folder / "cells.spice").write_text(NETLIST)
     (folder / "run.sp").write_text("title\nxswp vdda 0 sample inp topp bootstrap_switch\n.end\n")
 
 

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from rhinocal.waves import WaveError, code_columns, codes, edges, read_table
-from synthetic import SUPPLY, converter_waves
+from rhinocal.waves import WaveError, code_columns, codes, edges, read_raw, read_table
+from synthetic import SUPPLY, converter_waves, write_raw
 
 
 def test_codes_read_back_in_bit_order(tmp_path):
@@ -48,3 +48,21 @@ def test_post_usage_and_faults_exit(tmp_path):
         with pytest.raises(SystemExit) as stop:
             run_post(main, "test", argv)
         assert stop.value.code != 0
+
+
+def test_raw_round_trip_and_garbled_files(tmp_path):
+    time = np.linspace(0, 1e-6, 11)
+    write_raw(tmp_path / "good.raw", {"time": time, "v(topp)": time * 2})
+    columns = read_raw(tmp_path / "good.raw")
+    assert columns["topp"] == pytest.approx(time * 2)
+    with pytest.raises(WaveError, match="cannot read"):
+        read_raw(tmp_path / "absent.raw")
+    header = "Title: sampling bench, cut short\nPlotname: Transient Analysis\nFlags: real\n"
+    header += "No. Variables: 3\nNo. Points: 40\nVariables:\n\t0\ttime\ttime\n\t1\tv(topp)\tvoltage\nBinary:\n"
+    (tmp_path / "garbled.raw").write_bytes(header.encode() + bytes(10))
+    with pytest.raises(WaveError):
+        read_raw(tmp_path / "garbled.raw")
+    data = (tmp_path / "good.raw").read_bytes()
+    (tmp_path / "short.raw").write_bytes(data[:-40])
+    with pytest.raises(WaveError, match="bytes hold fewer"):
+        read_raw(tmp_path / "short.raw")
