@@ -1,16 +1,18 @@
-"""Top-plate residue at the strobe after each element move of the settle bench, in LSB."""
+"""Top-plate residue at the strobe after each element move of the settle bench, in LSB, and device voltages."""
 
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from .waves import WaveError, edges, read_table, run_post, value_at
+from .stress import report
+from .waves import WaveError, edges, read_raw, read_table, run_post, value_at
 
 MOVED_UNITS = 8 * 31
 SETTLED_STROBES = 2
 DRIFT_LIMIT_LSB = 0.05
 SAME_MOVE = 2e-9
+STRESSED_CELLS = ("adc_core",)
 MOVE_COLUMNS = ["v(dp_up)", "v(dn_up)", "v(dp_down)", "v(dn_down)"]
 
 
@@ -75,6 +77,7 @@ def main(folder, supply):
             raise WaveError(f"the top plates still drift by {drift:+.3f} LSB a cycle after the move at {moment * 1e6:.4f} us")
         worst = max(worst, abs(residue))
     print(f"residue_lsb = {worst:.4f}")
+    report(read_raw(Path(folder) / "settle.raw"), folder, STRESSED_CELLS)
 
 
 if __name__ == "__main__":

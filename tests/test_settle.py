@@ -7,7 +7,7 @@ import pytest
 
 from rhinocal import settle
 from rhinocal.waves import WaveError
-from synthetic import table
+from synthetic import table, write_raw
 
 SUPPLY = 1.8
 PERIOD = 62.5e-9
@@ -53,6 +53,24 @@ def settle_waves(path, residues=(0.5, -0.2), drift=0.0, return_to_mid=True, end=
     table(path, columns)
 
 
+CORE = """
+.subckt adc_core VDDA VSSA IN OUT
+XM3 OUT in_b VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=8
+XM4 OUT in_b VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=1
+.ends
+"""
+
+
+def core_run(folder, undershoot=0.0):
+    """The netlist and raw file of one driver in adc_core, its output undershooting VSSA by undershoot."""
+    time = np.linspace(0, 1e-6, 101)
+    pulse = np.clip(1 - np.abs(time - 0.5e-6) / 0.1e-6, 0, None)
+    write_raw(folder / "settle.raw", {"time": time, "v(vdda)": np.full_like(time, SUPPLY),
+                                      "v(xcore.in_b)": np.full_like(time, SUPPLY), "v(out)": -undershoot * pulse})
+    (folder / "cells.spice").write_text(CORE)
+    (folder / "run.sp").write_text("title\nxcore vdda 0 in out adc_core\n.end\n")
+
+
 def measured(path):
     columns = settle.read_table(path, ["v(xcore.topp)", "v(xcore.topn)", "v(xcore.strobe)", "v(sample_ctl)",
                                        *settle.MOVE_COLUMNS])
@@ -82,14 +100,33 @@ def test_return_to_mid_scale_is_left_out(tmp_path):
 @pytest.mark.parametrize("residues", [(0.5, -0.2), (0.2, -0.5)])
 def test_worst_move_in_either_order(tmp_path, capsys, residues):
     settle_waves(tmp_path / "settle_waves.txt", residues=residues)
+    core_run(tmp_path)
     settle.main(tmp_path, SUPPLY)
     assert "residue_lsb = 0.50" in capsys.readouterr().out
 
 
 def test_small_residue(tmp_path, capsys):
     settle_waves(tmp_path / "settle_waves.txt", residues=(0.05, -0.08))
+    core_run(tmp_path)
     settle.main(tmp_path, SUPPLY)
     assert "residue_lsb = 0.08" in capsys.readouterr().out
+
+
+def test_device_voltage_of_the_core(tmp_path, capsys):
+    settle_waves(tmp_path / "settle_waves.txt")
+    core_run(tmp_path, undershoot=0.25)
+    settle.main(tmp_path, SUPPLY)
+    out = capsys.readouterr().out
+    assert "device_v_max = 2.0500" in out
+    assert "device_v_max set by xcore.xm3 (g to d)" in out
+
+
+def test_core_without_its_raw_file_fails(tmp_path):
+    settle_waves(tmp_path / "settle_waves.txt")
+    core_run(tmp_path)
+    (tmp_path / "settle.raw").unlink()
+    with pytest.raises(WaveError, match="cannot read"):
+        settle.main(tmp_path, SUPPLY)
 
 
 def test_drifting_top_plates_fail(tmp_path):
