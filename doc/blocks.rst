@@ -30,10 +30,11 @@ gate drive of about 0.8 VDDA whatever the input. MS, M6 and M8 sit in an isolate
 p-well over deep n-well (tied to VDDA) with the body on cap_bot, which follows VIN
 in track and is grounded in hold. The threshold of MS then does not move with the
 input, and no terminal of these devices is more than the boost away from its body.
-M10 has a well of its own on casc. SAMPLE drives only the first inverter, and every
-other gate in the cell is driven at VDDA level, so VCCD may sit below VDDA. The
-terminal-voltage fault that led to this arrangement is described in
-doc/notes/bootstrap_switch-terminal-overstress.rst.
+M10, a g5v0d10v5 device rated 5 V, has a well of its own on casc. SAMPLE drives
+only the first inverter, and every other gate in the cell is driven at VDDA level,
+so VCCD may sit below VDDA. The terminal-voltage fault that led to this arrangement
+is described in doc/notes/bootstrap_switch-terminal-overstress.rst, and the change
+of M10 in doc/notes/device-voltage-mend.rst.
 
 ====== ========= ===========================================
 Port   Direction Function
@@ -60,7 +61,7 @@ M5       pfet_01v8_hvt  2/0.15    CBOOST to boot in track, hvt for power-down
 M6       nfet_01v8      2/0.15    VIN to the bottom plate in track, body on cap_bot
 M7       pfet_01v8      0.42/0.15 holds M5 off in hold
 M8, M9   nfet_01v8      0.42/0.15 turn M5 on and keep its gate within VDDA
-M10      nfet_01v8      2/0.15    cascode, gate on VDDA, body on casc
+M10      nfet_g5v0d10v5 4/0.5     cascode, gate on VDDA, body on casc, rated 5 V
 M11      nfet_01v8      0.42/0.5  boot pull-down, weak so casc falls no faster than boot
 M12      pfet_01v8_hvt  1/0.15    holds casc at VDDA in track against the boot edge
 ======== ============== ========= ==========================================================

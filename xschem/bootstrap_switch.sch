@@ -80,12 +80,12 @@ C {lab_pin.sym} 820 30 0 1 {name=l48 sig_type=std_logic lab=cap_bot}
 C {lab_pin.sym} 780 0 0 0 {name=l49 sig_type=std_logic lab=sample_d}
 C {lab_pin.sym} 820 0 0 1 {name=l50 sig_type=std_logic lab=VSSA}
 T {starts M5 before boot rises} 860 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=M10 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 300 0 0 {name=M10 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 920 270 0 1 {name=l51 sig_type=std_logic lab=boot}
 C {lab_pin.sym} 920 330 0 1 {name=l52 sig_type=std_logic lab=casc}
 C {lab_pin.sym} 880 300 0 0 {name=l53 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 920 300 0 1 {name=l54 sig_type=std_logic lab=casc}
-T {cascode in its own p-well on casc, wide so casc follows boot down} 960 340 0 0 0.2 0.2 {}
+T {cascode, 5 V device in its own p-well on casc: it takes the drop when casc falls ahead of boot} 960 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=M11 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 370 0 1 {name=l55 sig_type=std_logic lab=casc}
 C {lab_pin.sym} 920 430 0 1 {name=l56 sig_type=std_logic lab=VSSA}
