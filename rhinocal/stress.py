@@ -21,6 +21,9 @@ RATINGS = (
 
 REPORTED = 8
 
+# a node counts as beyond a rail once it is this far outside; VDDA itself moves by about a millivolt
+RAIL_MARGIN = 0.01
+
 
 def rating(model):
     for pattern, volts, _ in RATINGS:
@@ -134,6 +137,27 @@ def device_stress(columns, devices):
     return worst, beyond
 
 
+def rail_excess(columns, node, supply):
+    """How far a node lies above the supply or below ground over time, negative while it is between them."""
+    if node == "0":
+        return np.full_like(columns["time"], -np.inf)
+    return np.maximum(columns[node] - columns[supply], -columns[node])
+
+
+def beyond_rails(columns, nodes, supply, margin=RAIL_MARGIN):
+    """(node, largest excess, time of it, excursions more than margin beyond a rail) of each of the nodes that
+    goes further than margin beyond a rail, largest excess first."""
+    time = columns["time"]
+    found = []
+    for node in sorted(set(nodes) - {"0", supply}):
+        excess = rail_excess(columns, node, supply)
+        index = int(np.argmax(excess))
+        if excess[index] > margin:
+            found.append((node, float(excess[index]), float(time[index]), excursions(time, excess, margin)))
+    found.sort(key=lambda item: -item[1])
+    return found
+
+
 def netlist_text(folder):
     parts = []
     for name in ("cells.spice", "run.sp"):
@@ -145,7 +169,8 @@ def netlist_text(folder):
 
 
 def report(columns, folder, cells, supply="vdda"):
-    """Prints the largest pair voltage of each rating present, the pairs beyond their rating and the supply's range."""
+    """Prints the largest pair voltage of each rating present, the pairs beyond their rating, the nodes beyond
+    the rails and the supply's range."""
     devices = stressed_devices(*parse_netlist(netlist_text(folder)), cells)
     worst, beyond = device_stress(columns, devices)
     nodes = {path: terminals for path, _, terminals in devices}
@@ -155,14 +180,40 @@ def report(columns, folder, cells, supply="vdda"):
             value, device, pair, moment = worst[volts]
             print(f"{name} = {value:.4f}")
             print(f"{name} set by {device} ({pair[0]} to {pair[1]}) at {moment * 1e6:.4f} us, rated {volts:g} V")
-    for peak, device, pair, moment, spans in beyond[:REPORTED]:
-        levels = ", ".join(f"{terminal} {np.interp(moment, time, columns[nodes[device][terminal]]):.3f} V"
-                           if nodes[device][terminal] != "0" else f"{terminal} 0 V" for terminal in pair)
+    if supply not in columns:
+        raise WaveError(f"no vector {supply}")
+
+    # pairs beyond their rating, and the terminals that were beyond a rail at the peak
+    inside, culprits = 0, set()
+    for number, (peak, device, pair, moment, spans) in enumerate(beyond):
+        terminals = [nodes[device][terminal] for terminal in pair]
+        outside = {node: float(np.interp(moment, time, rail_excess(columns, node, supply))) for node in terminals}
+        culprits |= {node for node, excess in outside.items() if excess > RAIL_MARGIN}
+        inside += max(outside.values()) <= RAIL_MARGIN
+        if number >= REPORTED:
+            continue
+        levels = ", ".join(f"{terminal} {np.interp(moment, time, columns[node]) if node != '0' else 0.0:.3f} V"
+                           for terminal, node in zip(pair, terminals))
         longest = max(duration for _, duration in spans)
         total = sum(duration for _, duration in spans)
         print(f"beyond its rating: {device} {pair[0]} to {pair[1]}, {peak:.4f} V at {moment * 1e6:.4f} us ({levels}), "
               f"{len(spans)} excursions, longest {longest * 1e9:.3f} ns, {total * 1e9:.3f} ns in all")
-    if len(beyond) > REPORTED:
-        print(f"beyond its rating: {len(beyond) - REPORTED} more pairs")
-    if supply in columns:
-        print(f"{supply} from {columns[supply].min():.4f} to {columns[supply].max():.4f} V")
+    if beyond:
+        print(f"beyond its rating: {len(beyond)} pairs, {inside} of them with both terminals within "
+              f"{RAIL_MARGIN * 1e3:g} mV of the rails at their peak")
+
+    # nodes that took a pair beyond its rating by leaving the rails
+    for node, excess, moment, spans in beyond_rails(columns, culprits, supply)[:REPORTED]:
+        side = "above VDDA" if np.interp(moment, time, columns[node]) > 0 else "below VSSA"
+        longest = max(duration for _, duration in spans)
+        total = sum(duration for _, duration in spans)
+        print(f"beyond the rails: {node} {excess:.4f} V {side} at {moment * 1e6:.4f} us, {len(spans)} excursions past "
+              f"{RAIL_MARGIN * 1e3:g} mV, longest {longest * 1e9:.3f} ns, {total * 1e9:.3f} ns in all")
+
+    level = RATINGS[0][1]
+    line = f"{supply} from {columns[supply].min():.4f} to {columns[supply].max():.4f} V"
+    spans = excursions(time, columns[supply], level)
+    if spans:
+        line += (f", above {level:g} V in {len(spans)} excursions, longest {max(d for _, d in spans) * 1e9:.3f} ns, "
+                 f"{sum(d for _, d in spans) * 1e9:.3f} ns in all")
+    print(line)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from rhinocal.stress import device_stress, excursions, parse_netlist, report, stressed_devices
+from rhinocal.stress import beyond_rails, device_stress, excursions, parse_netlist, report, stressed_devices
 from rhinocal.waves import WaveError
 
 CELLS = """
@@ -87,6 +87,28 @@ def test_thick_device_held_to_its_own_rating():
     data["out"] *= 5.5 / 4.5
     _, beyond = device_stress(data, devices())
     assert [(device, pair) for _, device, pair, _, _ in beyond] == [("xcore.xd.xm3", "gd")]
+
+
+@pytest.mark.parametrize("out_peak, order", [(3.0, ["out", "xcore.xd.mid"]), (1.9, ["xcore.xd.mid", "out"])])
+def test_nodes_beyond_the_rails_in_either_order(out_peak, order):
+    nodes = ["xcore.xd.mid", "out", "in", "vdda", "0"]
+    found = beyond_rails(columns(mid_peak=-0.3, out_peak=out_peak), nodes, "vdda")
+    assert [node for node, *_ in found] == order
+    below = found[order.index("xcore.xd.mid")]
+    assert below[1:3] == (pytest.approx(0.3), pytest.approx(0.5e-6))
+    assert below[3] == [pytest.approx((0.5e-6 - 0.29e-7 / 0.3, 0.58e-7 / 0.3), abs=1e-15)]
+
+
+def test_supply_above_the_rating_is_reported(tmp_path, capsys):
+    (tmp_path / "cells.spice").write_text(CELLS)
+    (tmp_path / "run.sp").write_text(DECK)
+    data = columns(mid_peak=0.0, out_peak=0.0)
+    data["vdda"] = 1.98 + 0.002 * np.sin(2 * np.pi * 4e6 * data["time"])
+    report(data, tmp_path, ("core",))
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-1].startswith("vdda from 1.9780 to 1.9820 V, above 1.98 V in 4 excursions, longest 125.000 ns, 500.000 ns in all")
+    assert "beyond its rating: 4 pairs, 4 of them with both terminals within 10 mV of the rails at their peak" in lines
+    assert not any(line.startswith("beyond the rails") for line in lines)
 
 
 def test_unsaved_node_and_missing_netlist_fail(tmp_path):
