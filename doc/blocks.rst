@@ -66,35 +66,39 @@ M11      nfet_01v8      0.42/0.5  boot pull-down, weak so casc falls no faster t
 M12      pfet_01v8_hvt  1/0.15    holds casc at VDDA in track against the boot edge
 ======== ============== ========= ==========================================================
 
-The figures come from the schematic. ``sampling.sp`` places both switches,
-cm_switch, both arrays with their bottom plates at the mid-scale trial, and the
-comparator at the converter's timing. Conversion 0 samples VCM and ties the plates
-for one cycle, and conversions 1 to 17 sample a -1 dBFS sine of 8 cycles in 17
-conversions (470.6 kHz). ``rhinocal/sampling.py`` reads the held differential at
-each first strobe, fits the harmonics by least squares, and takes the droop from
-2 ns after SAMPLE falls at the switches until the strobe, in LSB of 2.28 mV. The
-runs were made with ``signoff sim build/scratch/sampler.toml sampling --corner
-CORNER`` and are schematic figures.
+The figures come from the schematic switches, tie and comparator and the extracted
+array. ``sampling.sp`` places both switches, cm_switch, both arrays with their bottom
+plates at the mid-scale trial, and the comparator at the converter's timing.
+Conversion 0 samples VCM and ties the plates for one cycle, and conversions 1 to 17
+sample a -1 dBFS sine of 8 cycles in 17 conversions (470.6 kHz).
+``rhinocal/sampling.py`` reads the held differential at each first strobe, fits the
+harmonics by least squares, and takes the droop from 2 ns after SAMPLE falls at the
+switches until the strobe, in LSB of 2.28 mV. ``rhinocal/stress.py`` takes the
+largest voltage across any terminal pair of every MOS device in the samplers, the
+tie and the comparator. The runs were made on 2026-12-25 with ``signoff sim
+signoff/rhinocal.toml sampling --corner CORNER``.
 
 ================================== ======== ======== ======== ============
 Figure                             tt       ss       ff       Limit
 ================================== ======== ======== ======== ============
-hold_droop_lsb                     0.013    0.012    0.006    0.25 LSB
-hd3_dbc                            -81.0    -82.2    -74.7    -68 dBc
-gain (held over input)             0.9979   0.9987   0.9969
-device_v_max                       1.985    2.038    2.147    1.98 V
-CPU time of the run                49 s     untimed  46 s
+hold_droop_lsb                     0.0172   0.0162   0.0127   0.25 LSB
+hd3_dbc                            -74.33   -79.04   -78.10   -68 dBc
+gain (held over input)             0.9980   0.9988   0.9970
+device_v_max (1.8 V devices)       1.958    1.792    2.133    1.98 V
+device_v_max_thick (M10)           2.176    2.296    2.026    5.0 V
+wall time of the run               16.9 s   16.5 s   20.3 s
 ================================== ======== ======== ======== ============
 
-The device_v_max row is not met. At tt and ss the largest pair is the drain to
-source of M10 as the switch opens, and at ff it is an overshoot of the logic
-nodes beyond the rails at each edge, which leaves no margin with VDDA at exactly
-1.98 V. The bootstrapped pairs of MS and M6 stay under 1.98 V at every corner.
-The on-resistance is 196 to 205 ohm from 0.3 to 1.5 V at ss, 85 C, 1.62 V, from a
-copy of ``bootstrap_ron.sp`` run on the new netlist. ``bootstrap_sine.sp``,
-``leakage.sp`` and the sleep bench were not run again on this version, so the
-earlier figures for the held drift, the supply power and the power-down current
-belong to the previous cell and are not repeated here.
+The device_v_max row is met at tt and ss and missed at ff, where VDDA itself sits
+at 1.98 V and every edge overshoot beyond a rail goes past the rating. The largest
+pair at ff is in the comparator (its preamplifier outputs after each reset), and the
+samplers' own worst is 2.078 V across M11 from the cascode node's overshoot above
+VDDA as the switch opens (doc/notes/device-voltage-mend.rst). The bootstrapped pairs
+of MS and M6 stay under 1.98 V at every corner. The on-resistance from 0.3 to 1.5 V
+at ss and 1.62 V is at most 227.4 ohm at 85 C and 178.0 ohm at -20 C
+(``bootstrap_ron.sp`` with its ``.temp`` line set to each). ``bootstrap_sine.sp`` and
+``leakage.sp`` were not run again on this version. The sleep bench gave 0.0029 uA at
+ff and 85 C with this cell, the same as before M10 was changed.
 
 cdac
 ----

@@ -16,8 +16,9 @@ of that device, each its own instance, give the preamplifier a 20 uA tail. The i
 pair is 28/0.35 um in four fingers (9.8 um² a device), and its loads are res_high_po
 resistors of 0.35 by 60 um, about 60 kohm each. The differential gain is 9 to 13
 over the corners and temperatures. A 2 by 2 um cap_mim_m3_1 (8 fF) between the two
-outputs sets the differential bandwidth to about 87 MHz at tt (a time constant of
-1.8 ns). It limits the noise bandwidth and still lets the outputs recover from a
+outputs sets the differential bandwidth to about 80 MHz at tt with CLK low (a time
+constant of 2.0 ns, from an .ac of the schematic; 87 MHz before MKP and MKN were
+added). It limits the noise bandwidth and still lets the outputs recover from a
 full-scale step well within the low half of the clock.
 
 StrongARM latch and outputs
@@ -31,6 +32,16 @@ inverter drives one input of the NAND SR latch. The inverters load both sides of
 latch equally whatever state the SR latch holds (doc/notes/comparator-output-hysteresis.rst).
 Every pfet of the static gates is 0.25 um long to limit leakage in power-down
 (doc/notes/comparator-pmos-leakage.rst).
+
+Each CLK edge moves the drains and the tail of MLP and MLN, and their gate charge
+lands on the preamplifier outputs. A cut-off output sits at VDDA, so at each reset it
+was lifted up to 0.28 V above VDDA at tt and 0.38 V at ff, more than the 1.98 V that
+its devices are held to. MKP and MKN, nfets of half the latch pair's width with drain
+and source on CLK and gate on amp_p and amp_n, take the opposite charge at each edge.
+A 2 by 2 um MIM capacitor to VSSA on each internal node of the NAND stacks (nand_p,
+nand_n) keeps a falling gate from pulling the floating node 0.2 V below VSSA while
+the output sits at VDDA. Both changes are described in
+doc/notes/device-voltage-mend.rst.
 
 Power-down
 ----------
@@ -73,6 +84,7 @@ RLN, RLP          res_high_po    0.35 x 60      preamplifier loads
 CF                cap_mim_m3_1   2 x 2          bandwidth across the outputs
 ML0               nfet_01v8      2/0.15         latch tail
 MLP, MLN          nfet_01v8      4/0.15         latch input pair
+MKP, MKN          nfet_01v8      2/0.15         kickback cancellation, d, s on CLK
 MXN1, MXN2        nfet_01v8      1/0.15         cross-coupled pair
 MXP1, MXP2        pfet_01v8      1/0.15         cross-coupled pair
 MR1 to MR4        pfet_01v8      0.5/0.15       precharge
@@ -80,6 +92,7 @@ MI1, 3, 5, 7      pfet_01v8      0.84/0.25      output inverters
 MI2, 4, 6, 8      nfet_01v8      0.42/0.15      output inverters
 MS1, 2, 5, 6      pfet_01v8      0.84/0.25      SR latch
 MS3, 4, 7, 8      nfet_01v8      0.84/0.15      SR latch
+CNP, CNN          cap_mim_m3_1   2 x 2          on the NAND stack nodes
 ================= ============== ============== =====================================
 
 Results
@@ -97,27 +110,29 @@ and lists that deck as bench comparator_tran. That bench is not part of sign-off
 =========================================== =========== ================================
 Figure                                      Value       Corner
 =========================================== =========== ================================
-Input-referred noise (noise_mv)             0.150 mV    tt, 1.8 V, -20 C
-                                            0.176 mV    tt, 1.8 V, 27 C
-                                            0.207 mV    tt, 1.8 V, 85 C
-                                            0.136 mV    ss, 1.62 V, -20 C
-                                            0.187 mV    ss, 1.62 V, 85 C
-                                            0.168 mV    ff, 1.98 V, -20 C
-                                            0.233 mV    ff, 1.98 V, 85 C
+Input-referred noise (noise_mv)             0.145 mV    tt, 1.8 V, -20 C
+                                            0.170 mV    tt, 1.8 V, 27 C
+                                            0.200 mV    tt, 1.8 V, 85 C
+                                            0.132 mV    ss, 1.62 V, -20 C
+                                            0.183 mV    ss, 1.62 V, 85 C
+                                            0.162 mV    ff, 1.98 V, -20 C
+                                            0.225 mV    ff, 1.98 V, 85 C
 Preamplifier gain                           9.3 to 12.8 all of the above
-Offset, sigma of 16 samples (offset_mv)     2.47 mV     tt, 1.8 V, 27 C
-Offset, mean of 16 samples                  -1.51 mV    tt, 1.8 V, 27 C
+Offset, sigma of 16 samples (offset_mv)     2.52 mV     tt, 1.8 V, 27 C
+Offset, mean of 16 samples                  -1.60 mV    tt, 1.8 V, 27 C
 Offset without mismatch                     -0.003 mV   tt, 1.8 V, 27 C
-Resolve time, 1.15 mV after a decision of   0.70 ns     ss, 1.62 V, -20 C
-the other sign (resolve_ns)                 0.39 ns     tt, 1.8 V, 27 C
-                                            0.29 ns     ff, 1.98 V, 85 C
+Resolve time, 1.15 mV after a decision of   0.61 ns     ss, 1.62 V, -20 C
+the other sign (resolve_ns)                 0.38 ns     tt, 1.8 V, 27 C
+                                            0.28 ns     ff, 1.98 V, 85 C
 Wrong decisions in 17 strobes (errors)      0           tt, ss, ff
-VDDA current while strobing at 16 MHz       20.3 uA     tt, 1.8 V, 27 C
-Power with the 5 uA bias (power_uw)         45.5 uW     tt, 1.8 V, 27 C
-Power-down current, PD high, CLK low        2.5 nA      ff, 1.98 V, 85 C
+VDDA current while strobing at 16 MHz       20.4 uA     tt, 1.8 V, 27 C
+Power with the 5 uA bias (power_uw)         45.8 uW     tt, 1.8 V, 27 C
+Power-down current, PD high, CLK low        2.9 nA      ff, 1.98 V, 85 C
 (pd_current_ua)
 =========================================== =========== ================================
 
+These figures were taken on 2026-12-25 with MKP, MKN, CNP and CNN in place. The
+extra cases below were run before those devices were added and were not repeated.
 The transient bench was also run at ss and 85 C, at ff and -20 C, and at ff with
 VDDA and VCCD at 1.62 V. It made no wrong decision, resolved within 0.71 ns and drew
 under 3 nA in power-down in each case. With 0.1 mV instead of 1.15 mV at the input it
@@ -154,13 +169,13 @@ Corner             Window     Latch, at    Preamplifier Latch, at  noise_mv
                    (ps)       its gates    (mV)         the input  (mV)
                               (mV)                      (mV)
 ================== ========== ============ ============ ========== ==========
-tt, 1.8 V, -20 C   45.5       0.577        0.142        0.048      0.150
-tt, 1.8 V, 27 C    47.6       0.636        0.166        0.057      0.176
-tt, 1.8 V, 85 C    49.8       0.709        0.195        0.070      0.207
-ss, 1.62 V, -20 C  99.1       0.534        0.130        0.042      0.136
-ss, 1.62 V, 85 C   105.5      0.671        0.177        0.062      0.187
-ff, 1.98 V, -20 C  25.4       0.627        0.159        0.056      0.168
-ff, 1.98 V, 85 C   28.4       0.774        0.218        0.083      0.233
+tt, 1.8 V, -20 C   45.2       0.577        0.137        0.048      0.145
+tt, 1.8 V, 27 C    46.6       0.642        0.160        0.057      0.170
+tt, 1.8 V, 85 C    47.9       0.721        0.187        0.071      0.200
+ss, 1.62 V, -20 C  94.7       0.543        0.125        0.043      0.132
+ss, 1.62 V, 85 C   96.7       0.695        0.171        0.064      0.183
+ff, 1.98 V, -20 C  24.3       0.639        0.151        0.057      0.162
+ff, 1.98 V, 85 C   27.1       0.791        0.208        0.085      0.225
 ================== ========== ============ ============ ========== ==========
 
 A shorter window passes a wider band, so the latch term grows if the window is
@@ -185,15 +200,16 @@ state gave the same offsets for the first four samples.
 
 The row comparator_offset holds the sigma over 16 fixed-seed samples at tt to 3 mV,
 so that the 18 mV of calibration headroom is 6 sigma. The samples lie between
--6.64 and +4.06 mV.
+-7.05 and +3.90 mV.
 
 Integration
 -----------
 
-- CLK presents about 5 fF. A sky130_fd_sc_hd__clkbuf_1 on VCCD is enough. The
-  testbench uses a clkbuf_4, and a clkbuf_1 changed the resolve time at ss by 0.03 ns.
+- CLK presents 16.5 fF with CLK low and 9.3 fF with CLK high (an .ac at 10 MHz, tt),
+  against 4.4 fF before MKP and MKN were added. The testbenches and adc_core drive it
+  with a sky130_fd_sc_hd__clkbuf_4 on VCCD.
 - Each output is loaded with 5 fF in the testbenches.
 - After IBIAS and PD are released, the preamplifier outputs settle within 2 mV of
   their common mode in 0.29 us at ss and -20 C, with the 1 pF of the bias source.
-- The preamplifier time constant of 1.8 ns adds to the settling of the DAC in the
+- The preamplifier time constant of 2.0 ns adds to the settling of the DAC in the
   low half of the clock.

@@ -138,7 +138,10 @@ def device_stress(columns, devices):
 
 
 def rail_excess(columns, node, supply):
-    """How far a node lies above the supply or below ground over time, negative while it is between them."""
+    """How far a node lies above the supply or below ground over time, negative while it is between them.
+
+    The supply is VDDA for every node, so a node on VCCD reads as beyond it wherever VCCD is above VDDA.
+    """
     if node == "0":
         return np.full_like(columns["time"], -np.inf)
     return np.maximum(columns[node] - columns[supply], -columns[node])

@@ -682,3 +682,50 @@ C {devices/lab_pin.sym} 920 -1880 0 1 {name=l145 lab=nand_n}
 C {devices/lab_pin.sym} 880 -1850 0 0 {name=l146 lab=OUTP}
 C {devices/lab_pin.sym} 920 -1820 0 1 {name=l147 lab=VSSA}
 C {devices/lab_pin.sym} 920 -1850 0 1 {name=l148 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -800 0 0 {name=MKP
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 -830 0 1 {name=l149 lab=CLK}
+C {devices/lab_pin.sym} 1080 -800 0 0 {name=l150 lab=amp_p}
+C {devices/lab_pin.sym} 1120 -770 0 1 {name=l151 lab=CLK}
+C {devices/lab_pin.sym} 1120 -800 0 1 {name=l152 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -800 0 0 {name=MKN
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 -830 0 1 {name=l153 lab=CLK}
+C {devices/lab_pin.sym} 1380 -800 0 0 {name=l154 lab=amp_n}
+C {devices/lab_pin.sym} 1420 -770 0 1 {name=l155 lab=CLK}
+C {devices/lab_pin.sym} 1420 -800 0 1 {name=l156 lab=VSSA}
+T {MKP and MKN, half the latch pair with drain and source on CLK, take back the charge
+that MLP and MLN put on the preamplifier outputs at each CLK edge. Without them a
+cut-off output rose up to 0.38 V above VDDA at each reset.} 1100 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -1850 0 0 {name=CNP model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 -1880 0 1 {name=l157 lab=nand_p}
+C {devices/lab_pin.sym} 1900 -1820 0 1 {name=l158 lab=VSSA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 -1850 0 0 {name=CNN model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2200 -1880 0 1 {name=l159 lab=nand_n}
+C {devices/lab_pin.sym} 2200 -1820 0 1 {name=l160 lab=VSSA}
+T {a 2 by 2 um mim capacitor on each nand stack node: a falling gate pulled the floating node
+0.2 V below VSSA while the output sat at VDDA} 1900 -1760 0 0 0.2 0.2 {}

@@ -112,3 +112,127 @@ M10 (um)   hd3_dbc at tt, ss, ff            on-resistance at ss, 85 C
 4/0.5 um was kept. The change is kept because it removes the drain stress of M10
 at tt and ss without a slower turn-off and with the third harmonic 10 dB or more
 inside its row.
+
+Attempt 2: cancelling the latch's kick on the preamplifier outputs
+------------------------------------------------------------------
+
+MKP and MKN, nfet_01v8 devices with the gate on amp_p or amp_n and drain and source
+on CLK, take the charge that MLP and MLN give back at each CLK edge: when CLK falls,
+their channels form as the latch pair's channels vanish, and the reverse happens when
+CLK rises. With the latch pair's full 4 um the cancellation overshot at the rising
+edge and the outputs still rose 0.184 V above VDDA at tt. Half the width was kept.
+The largest rise of a preamplifier output above VDDA in the sampling bench:
+
+====================== ========== ========== ==========
+Comparator             tt         ss         ff
+====================== ========== ========== ==========
+as it was              0.278 V    0.162 V    0.379 V
+MKP, MKN of 4/0.15 um  0.184 V
+MKP, MKN of 2/0.15 um  0.113 V    0.072 V    0.153 V
+====================== ========== ========== ==========
+
+With the 2 um devices and the thick M10 the sampling bench gave 1.970, 1.840 and
+2.181 V, and the settle bench 1.969 V at tt and 2.224 V at ff. The largest pair at
+tt then sat in the output latch (MS3 and MS7, drain to source), a NAND stack node
+0.18 V below VSSA. The change was kept.
+
+Attempt 3: capacitance on the NAND stack nodes
+----------------------------------------------
+
+In the SR latch the node between the two series nfets of each NAND floats whenever
+both are off. When the lower gate falls with the output at VDDA, its overlap
+capacitance pulls the node down to -0.18 V at tt and -0.22 V at ss, and it stays
+there for the rest of the half cycle. A 2 by 2 um cap_mim_m3_1 from each node (nand_p,
+nand_n) to VSSA holds it within 0.056, 0.043 and 0.069 V of VSSA at tt, ss and ff
+(sampling bench). The change was kept.
+
+Figures after the three attempts
+--------------------------------
+
+``signoff sim signoff/rhinocal.toml BENCH --corner C`` on 2026-12-25, extracted
+array, every other cell from its schematic.
+
+================================= ========== ========== ========== ==========
+Figure                            tt         ss         ff         Row
+================================= ========== ========== ========== ==========
+sampling device_v_max             1.958 V    1.792 V    2.133 V    1.98 V
+sampling device_v_max_thick       2.176 V    2.296 V    2.026 V    5.0 V
+settle device_v_max               1.942 V    1.795 V    2.137 V    1.98 V
+settle device_v_max_thick         1.895 V    2.015 V    2.023 V    5.0 V
+hd3_dbc                           -74.33     -79.04     -78.10     -68
+hold_droop_lsb                    0.0172     0.0162     0.0127     0.25
+residue_lsb                       0.0008     0.0006     0.0019     0.25
+================================= ========== ========== ========== ==========
+
+At tt and ss the largest pair is the drain to source of an output inverter of the
+comparator (MI6 or MI8), whose output rises 0.16 V above VDDA at tt as its input
+falls. Both device-voltage rows are met at tt and ss and missed at ff.
+
+The comparator's own figures after attempts 2 and 3 are in doc/comparator.rst:
+noise_mv 0.145 to 0.225 mV (was 0.150 to 0.233 mV), an offset sigma of 2.52 mV over
+the 16 samples (was 2.47 mV), a resolve time of 0.61 ns at ss (was 0.70 ns), the
+preamplifier bandwidth 80 MHz at tt (was 87 MHz) and 16.5 fF on CLK (was 4.4 fF).
+The sleep bench gave 0.0029 uA at ff and 85 C, as before. With all three changes the
+ramp bench at tt gave fit_error_lsb 0.431 and power_uw 77.4 (0.431 and 77.3 before),
+the wake bench at tt 1.198 us (unchanged), and the model bench at tt over its 4
+samples a worst DNL of 0.090 LSB and a worst SNDR of 60.12 dB, with no missing code.
+The planted fault comparator_load_short.patch, applied to the changed schematic,
+still took comparator_noise to 0.80 mV at tt and 85 C. Other corners of the ramp,
+wake and model benches were not run.
+
+The fast corner
+---------------
+
+At ff VDDA is 1.98 V, the bound itself, so any node that leaves a rail by any amount
+takes a pair past its rating. The supply also moves: the bench feeds VDDA from 1.98 V
+through 1 ohm and 2 nH, and each current step of the core lifts it above the source.
+
+============ ======================= ================================================
+Bench at ff  VDDA at the core         Time above 1.98 V
+============ ======================= ================================================
+sampling     1.9788 to 1.9810 V      209 ns of 17.6 us in 260 excursions, longest 1.2 ns
+settle       1.9784 to 1.9813 V      77 ns of 1.26 us in 81 excursions, longest 2.2 ns
+============ ======================= ================================================
+
+Of the 1303 pairs beyond 1.98 V in the settle bench at ff, 631 have both terminals
+within 10 mV of the rails at their peak: they hold the full supply, as every off
+device of a logic gate does, and go past 1.98 V by up to 1.3 mV only because VDDA
+does. The rest go past because one terminal leaves a rail. The bench prints these
+nodes ("beyond the rails"); grouped by cause:
+
+=============================== ================== ============= =============================
+Nodes                           Beyond the rail    Longest past  Cause
+                                                   10 mV
+=============================== ================== ============= =============================
+comparator amp_p, amp_n         0.157 V above      11 ns         latch kick at reset, what
+                                                                 MKP and MKN leave
+element lines BN16, BN30, BP8   0.142 V below      6.4 ns        top-plate step through the
+and others held low                                              element, against M4 of a
+                                                                 dac_driver; its M3 then holds
+                                                                 VDDA plus that from gate to
+                                                                 drain
+comparator nand_p, nand_n       0.072 V below      31 ns         floating stack node, what CNP
+                                                                 and CNN leave
+comparator OUTP, OUTN, set,     0.07 to 0.14 V     0.3 ns        edge feedthrough of the gates
+reset and latch nodes           above                            that drive them
+sampler and tie casc, pgate,    0.05 to 0.13 V     0.13 ns       edge feedthrough at the
+sample_b, sample_c, sample_d,   beyond                           switching edges
+en_b, en_c, en_d
+sampler and tie boot            0.03 to 0.07 V     under 0.05 ns undershoot of the boot
+                                below                            pull-down as the switch opens
+kit buffer nodes, SAMPLE,       0.02 to 0.07 V     0.13 ns       edge feedthrough
+strobe, CLK_CTL                 above
+=============================== ================== ============= =============================
+
+Figures are from the settle bench, with the sampling bench's where only it exercises
+the node (the tie's nodes, 0.153 V on amp_p at 2.5328 us in the sampling bench). At the
+first sample after the settle bench starts, MS of the positive sampler holds 2.031 V
+from gate to drain for 1.4 ns, because the top plate starts near 0.1 V from the
+operating point, far below the input. In the sampling bench MS and M6 stay below 1.98 V at every corner
+(1.969 V at ff).
+
+Edge feedthrough is present at every switching gate, and with VDDA at the bound it
+leaves no pair of such a gate any margin, while the supply's own movement takes even
+the static pairs past 1.98 V by up to 1.3 mV. Meeting the rows at ff would need
+devices rated above 1.98 V in every switching gate of the core. The rows stay open at
+ff with the figures above.
