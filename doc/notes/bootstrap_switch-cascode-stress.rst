@@ -11,3 +11,6 @@ VDDA during track, so M10 sees at most VIN across it (1.39 V in the same window)
 What remains is a spike of up to 2.5 V lasting about 0.1 ns at each turn-off,
 while M11 pulls the node down ahead of the boot node. The spike comes with the
 pull-down itself and is left as it is.
+
+M10 is now a g5v0d10v5 device of 4/0.5 um, rated 5 V, so the spike no longer
+stresses a 1.8 V oxide (doc/notes/device-voltage-mend.rst).

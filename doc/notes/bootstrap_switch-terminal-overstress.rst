@@ -32,3 +32,7 @@ schematic, because it stalled the transient step at about 1.7 ns.
 With the damped decap (doc/notes/decap-supply-resonance.rst) VDDA rings less at
 the sampler's edges. The sign-off run of 2026-12-25 gives 1.976 V at tt, which
 meets the row, 2.034 V at ss and 2.154 V at ff, so the row stays open at ss and ff.
+
+M10 is now a g5v0d10v5 device held to its 5 V rating, and the scan covers the whole
+core. The row is met at tt and ss and stays open at ff
+(doc/notes/device-voltage-mend.rst).

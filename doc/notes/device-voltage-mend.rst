@@ -40,7 +40,8 @@ physical overshoot that sets the figure, the comparator's kick described below, 
 gave the same pairs within 12 mV at ff with either method. The settle deck therefore
 runs with Gear. Its run at tt took 15.7 s before the change (``time`` of
 ``signoff sim signoff/rhinocal.toml settle --corner tt``, extraction included) and
-17.8 s with the saved nodes, the raw file and Gear.
+14.4 to 17.8 s in five runs with the saved nodes, the raw file and Gear, each beside
+one other simulation.
 
 Figures of the design before the mend
 -------------------------------------
@@ -70,9 +71,9 @@ Attempt 1: M10 as a thick-oxide device
 
 At turn-off M11 pulls casc down ahead of the boot node, so M10 (nfet_01v8, 2/0.15)
 held 2.04 V at tt and 2.09 V at ss from drain to source, for at most 0.08 ns at
-each turn-off. The earlier
-attempts (doc/notes/bootstrap_switch-terminal-overstress.rst) showed that a slower
-M11, which lets the boot node fall first, cost 10 dB of third harmonic. M10 is now an
+each turn-off. The earlier attempts (doc/notes/bootstrap_switch-terminal-overstress.rst)
+showed that a slower M11, which lets the boot node fall first, cost 10 dB of third
+harmonic. M10 is now an
 nfet_g5v0d10v5 of 4/0.5 um, the shortest the kit allows, in its own p-well on casc.
 It is held to its 5 V rating, and every remaining device of the cell keeps 1.8 V
 oxide. The kit's sky130.lib.spice and the continuous models that signoff includes
@@ -224,12 +225,11 @@ kit buffer nodes, SAMPLE,       0.02 to 0.07 V     0.13 ns       edge feedthroug
 strobe, CLK_CTL                 above
 =============================== ================== ============= =============================
 
-Figures are from the settle bench, with the sampling bench's where only it exercises
-the node (the tie's nodes, 0.153 V on amp_p at 2.5328 us in the sampling bench). At the
-first sample after the settle bench starts, MS of the positive sampler holds 2.031 V
-from gate to drain for 1.4 ns, because the top plate starts near 0.1 V from the
-operating point, far below the input. In the sampling bench MS and M6 stay below 1.98 V at every corner
-(1.969 V at ff).
+Each figure is the larger of the two benches at ff. The tie switches only in the
+sampling bench. At the first sample after the settle bench starts, MS of the positive
+sampler holds 2.031 V from gate to drain for 1.4 ns, because the top plate starts near
+0.1 V from the operating point, far below the input. In the sampling bench MS and M6
+stay below 1.98 V at every corner (1.969 V at ff).
 
 Edge feedthrough is present at every switching gate, and with VDDA at the bound it
 leaves no pair of such a gate any margin, while the supply's own movement takes even
