@@ -1,5 +1,5 @@
 bootstrap_switch: terminal voltages above 1.98 V
-===============================================
+================================================
 
 With every nfet body on VSSA, the boot node (VIN plus the boost, up to 3.4 V) sat
 across the gate and body of MS, M6 and M8 and across the drain and body of M10.
