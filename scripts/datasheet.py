@@ -326,7 +326,11 @@ def main():
              "extracted layout.", "",
              table(["Row", "Limit", "Worst", "Where", "View", "Status"], result_rows),
              "The drawn array alone (signoff run signoff/cdac.toml of the same run):", "",
-             table(["Row", "Limit", "Worst", "Where", "View", "Status"], cdac_rows)]
+             table(["Row", "Limit", "Worst", "Where", "View", "Status"], cdac_rows),
+             "signoff extracts the array once, at nominal. At ss and ff only the MIM units follow the corner "
+             "through their model, and the wiring's capacitance (array_top_wiring) is the nominal one at every "
+             "corner. The wiring is about a fifth of each element's weight and moves it by well under 0.1 LSB "
+             "over the corners (doc/array.rst).", ""]
 
     if offsets:
         text += [f"The comparator offset is untrimmed. Over {len(offsets)} fixed-seed mismatch samples at tt its "
