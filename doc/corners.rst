@@ -5,7 +5,10 @@ The sign-off run holds every row at the three corners of the locked limits: tt
 (1.8 V, 27 C), ss (1.62 V, -20 C, resistors and capacitors high) and ff (1.98 V,
 85 C, resistors and capacitors low). Two sweeps outside CI go further. Both run on
 the extracted array and the schematics of every other block, with the run folders
-under ``build/``.
+under ``build/``. The figures below come from runs made before M10 of each sampler
+became a thick-oxide device and the comparator gained its charge-cancelling devices
+and stack capacitors (doc/notes/device-voltage-mend.rst), and neither sweep has been
+run since.
 
 Crossings
 ---------

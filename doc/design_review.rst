@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reading and arithmetic, with short
 Python models of the calibration and code arithmetic. A second reading of the plan
 and the specification added cases 7 to 10, and a reading of the first whole
-converter with its netlists and runs added cases 11 to 16. Each case below has the fix taken and
+converter with its netlists and runs added cases 11 to 16, and a reading of the drawn
+array, the model and the flow in the converter, with a fresh-clone CI run, added cases 17
+to 20. Each case below has the fix taken and
 the test or run that covers it. A case whose part is not built yet says so, and
 stands in ``signoff/pending`` under the key given.
 
@@ -147,11 +149,10 @@ stands in ``signoff/pending`` under the key given.
      - Mismatch sweeps of the whole converter run in ``make corners`` outside CI.
        CI keeps the short mismatch run (comparator_offset, 16 samples at tt). The
        array is extracted once, in about 2 CPU-seconds.
-     - The CPU time of a fresh-clone ``.ci/run``, recorded in the README: 162.2
-       CPU-minutes in 50.1 minutes on 8 cores (commit fd8794c, at most four tools
-       at once, ramps of 30 to 32 minutes). The agreement bench's fourth ramp runs
-       outside CI (``make agreement``), since the run of commit 74ad52e with it
-       took 188.1 CPU-minutes.
+     - The CPU time of a fresh-clone ``.ci/run``, recorded in the README: 72.0
+       CPU-minutes in 14.6 minutes on 8 cores (commit 1abe65a, one tool a core,
+       the agreement bench included, ramps of 10.6 to 11.7 minutes). Earlier runs
+       are in doc/notes/adc_core-ramp-run-time.rst.
    * - 15
      - A row bounding level errors against a line through the end levels let an
        element at 31.39 units, or 31.2 units on every element, pass.
@@ -170,3 +171,57 @@ stands in ``signoff/pending`` under the key given.
      - The model bench's top-plate deck at every corner and sample (C_P about
        304 fF at tt, of which the array's wiring is 161.5 fF, printed by the stretch
        row array_top_wiring).
+   * - 17
+     - Calibration had never corrected anything outside the logic bench's
+       behavioural array. A kit-matched element lies within about 0.1 unit of 31,
+       so every ramp, mismatch run and model sample stored 31 everywhere and
+       linearity before and after calibration was the same. A slip shared by the
+       RTL, the model and the behavioural bench would pass every test.
+     - high
+     - Element errors are put into the transistor converter on purpose, in a copy
+       of the core that a bench patch gives added capacitance on three element
+       lines of both sides, and the model is swept over element errors well
+       beyond the kit's matching.
+     - ``make calibration`` at tt on commit 7d66822: T15, T16 and T17 stored 32,
+       33 and 31 as the model's own calibration gives (3 of 3), codes within 1 of
+       the model, and the largest code step error 2.61 codes with nominal weights
+       against 0.61 with the stored ones (doc/model.rst). The model bench's
+       calibration range at every corner and sample, in the datasheet with its
+       plot. The range run found that whole-weight rounding can leave an element
+       within a quarter unit of a half-unit step on the far side
+       (doc/notes/model-calibration-rounding.rst). No row is affected, and that
+       note records it without a fix.
+   * - 18
+     - The device-voltage row scanned only bootstrap_switch and cm_switch. Each
+       dac_driver's M3 holds VDDA from gate to drain, 1.98 V at ff before any
+       overshoot, and the comparator was not scanned.
+     - medium
+     - ``rhinocal/stress.py`` scans every MOS device of the cells a bench names,
+       each held to the rating of its family. The sampling bench scans the
+       samplers, the tie and the comparator (device_voltage), the settle bench
+       every device of adc_core (device_voltage_core). M10 became a
+       g5v0d10v5 device, the preamplifier outputs got charge-cancelling devices
+       and the latch's NAND stack nodes a capacitor each.
+     - device_voltage and device_voltage_core, with their thick-oxide rows, at
+       tt, ss and ff in CI. Both are met at tt and ss and stand in
+       ``signoff/pending`` at ff after three recorded attempts
+       (doc/notes/device-voltage-mend.rst).
+   * - 19
+     - signoff extracts the array once, at nominal, so array_top_wiring reads
+       161.5 fF at every corner, and the ss and ff array rows and the model's C_P
+       describe those corners only in part.
+     - low
+     - Stated in doc/array.rst, beside the array rows in the README, and in the
+       datasheet. The effect is estimated at well under 0.1 LSB.
+     - Documentation.
+   * - 20
+     - The locked row model_agreement was left outside CI to keep CI under a
+       CPU budget, so one row of the specification was never judged by the
+       sign-off.
+     - high
+     - CI's budget is 60 minutes on 8 cores and at most 200 CPU-minutes. The
+       agreement bench runs in ``signoff/rhinocal.toml``, and the sign-off runs
+       one tool a core.
+     - model_agreement in the fresh-clone sign-off run, with its time in the
+       README. The fresh-clone ``.ci/run`` of commit 1abe65a took 14.6 minutes and
+       72.0 CPU-minutes on 8 cores, and model_agreement was met with 1 code.

@@ -35,8 +35,8 @@ sampler              sampling.sp: a short form of the sampling bench, 9 conversi
 The gain is measured on the fundamental, which the third-order term also compresses,
 so the model divides that compression out before it applies the term. The short
 sampler deck reads the gain within 6e-5 and the third harmonic within 0.5 dB of the
-full sampling deck at tt. One run of the bench takes about 45 CPU-seconds, 21 of
-them in the sampler deck.
+full sampling deck at tt. One run of the bench took about 15 seconds in the
+fresh-clone CI run of commit 1abe65a, 6.5 to 7 of them in the sampler deck.
 
 DNL and missing codes come from a code histogram of a slow ramp with 1024 hits a code,
 judged over codes 1 to P(31) + 30 (``rhinocal/linearity.py``). SNDR comes from a
@@ -136,7 +136,11 @@ unit rms at tt and 0.25 to 0.5 unit rms at ss and ff. Over those 12 runs:
   44.6 dB before. The residuals of the whole-unit weights add up along the switching
   order to 1.6 to 2.4 LSB of INL.
 
-The calibration reads every element to within 0.24 unit in these runs. The cases add
+The calibration reads every element to within 0.24 unit in these runs. They were made
+before the comparator gained its charge-cancelling devices (doc/notes/device-voltage-mend.rst),
+which moved its offset in every sample. In the fresh-clone CI run of commit 1abe65a the
+12 runs of the model bench gave a calibration range of 0.25 unit rms in five runs and
+0.5 unit rms in seven, and the datasheet's table and plot come from that run. The cases add
 about 2.2 s (2.7 CPU-seconds) to a run of the bench. The run at tt without mismatch
 samples took 15.8 s before they were added and 15.3 s after, which lies within the
 spread between repeated runs.
@@ -162,10 +166,11 @@ between the two rather than a wrong weight. The transistors stored 31 units for
 every element, and the model's own calibration with CAL_REPEATS = 1 and noise off
 gives the same 31 weights, so no whole weight differs.
 
-The bench takes as long as the ramp bench, 23 to 31 minutes at tt, and runs in CI
-beside the three ramps (doc/notes/adc_core-ramp-run-time.rst, "The agreement bench in
-CI"). The fresh-clone run of commit 74ad52e gave the same codes, weights and
-code_error_max of 1.
+The bench takes about as long as the ramp bench and runs in CI beside the three ramps
+(doc/notes/adc_core-ramp-run-time.rst, "The agreement bench in CI"). In the
+fresh-clone CI run of commit 1abe65a it took 10.2 minutes, started 1.8 minutes after
+the ramps, and gave the same codes, weights and code_error_max of 1, as did the run of
+commit 74ad52e.
 
 Calibration of element errors
 -----------------------------

@@ -206,3 +206,36 @@ about 13% more iterations in the converter decks) against 135.6 to 162.2 at four
 and xmu 0.4. The sign-off therefore runs one tool a core again (``SIGNOFF_JOBS`` is the
 number of cores), and the agreement bench starts within the first minutes beside the
 three ramps.
+
+The fresh-clone run of commit 1abe65a bore this out. The three ramps and the wakes
+started together at 17:44:35, the agreement bench at 17:46:21 once the short benches
+before it had cores, and the four ramp decks ended within 85 seconds of each other:
+the ramps after 10.6 to 11.7 minutes and the agreement bench after 10.2. The flow took
+6.6 minutes beside them, and the three planted faults 1.4 minutes at the end. The run
+took 14.6 minutes and 72.0 CPU-minutes in all. The ramps ran about twice as fast as
+the 23 to 25 minutes of the run of baedf80, with the same codes, although the deck
+now holds a few more devices (doc/notes/device-voltage-mend.rst), so the difference
+lies in the machine (an 8-core AMD EPYC in this run).
+
+Fresh-clone CI runs
+-------------------
+
+Each run below is a fresh clone's ``.ci/run`` on 8 cores with HOME empty, timed by
+/usr/bin/time (CPU-minutes are the user and system time of every process):
+
+=================== ============================================ ======= ===========
+Commit              Sign-off                                     Minutes CPU-minutes
+=================== ============================================ ======= ===========
+79a959e to 329f3a0  every core, xmu 0.5, no agreement bench      36–41   155.8–178.0
+74ad52e             four tools at once, xmu 0.4, agreement bench 60.2    188.1
+fd8794c             four tools at once, no agreement bench       50.1    162.2
+baedf80             four tools at once, no agreement bench       44.4    136.6
+bd9c3a0             four tools at once, no agreement bench       42.5    135.6
+bd9c3a0, 2 cores    the same, held to two cores by taskset       61.7    116.5
+1abe65a             one tool a core, agreement bench             14.6    72.0
+=================== ============================================ ======= ===========
+
+An earlier run of 2026-12-25 with fewer benches (no model and no flow) took 191.7
+CPU-minutes on 8 cores and, held to two cores, 95.1 minutes and 178.4 CPU-minutes.
+The runs of fd8794c and baedf80 made the same figures, so their difference of 25.6
+CPU-minutes is the machine's.
