@@ -1,19 +1,28 @@
 comparator input-referred noise
 * An estimate from .noise, because ngspice has no periodic noise analysis and its
-* devices are silent in transient. Two terms add in power.
+* devices are silent in transient. The preamplifier integrates its pair's current
+* onto its output nodes for a window T and has no steady operating point, so the
+* bench measures the window in a transient strobe and freezes the circuit at points
+* inside it. Three terms add in power.
 *
-* Preamplifier: total noise at its outputs from 1 kHz to 10 GHz over its gain at
-* 1 kHz, with CLK low, so the latch loads it as it does just before the strobe and
-* the bias point has no positive feedback.
+* Window: from the preamplifier common mode falling 20 mV below VDDA until the
+* common mode of the latch pair's drains has risen through 0.45 V, where the latch
+* takes over. The outputs have then fallen by dv.
 *
-* Latch: a transient strobe gives the integration window T, from CLK at half swing
-* until the common mode of the latch drains has fallen by 0.45 V. The latch is then
-* frozen halfway through that fall (CLK high, drains held at VDDA - 0.225 V and the
-* cross-coupled outputs at VDDA, through resistors that make no noise), and .noise
-* gives the spectra of its own devices at the drains. Their sum is referred to the
-* latch gates by the drain gain at 1 kHz, weighted by sinc^2(pi f T), which is the
-* average over the window, integrated to 1 THz and divided by the preamplifier gain.
-* Noise during regeneration, after the window, is left out.
+* Preamplifier: frozen halfway through its fall (CLK high, outputs held at
+* VDDA - dv/2 and the latch outputs at VSSA, through resistors that make no noise).
+* The input-referred spectrum from .noise, weighted by sinc^2(pi f T), the average
+* of the pair's current over the window, is integrated to 1 THz.
+*
+* Reset: kT/C left on each output by the precharge, referred by the integration
+* gain G = gm T / C, with C = I T / (2 dv) from the tail current I of the frozen
+* point. kT comes from the noise of a resistor at the temperature of the run.
+*
+* Latch: frozen halfway through its own integration (preamplifier outputs held at
+* VDDA - dv, latch drains at 0.225 V, latch outputs at VSSA). The spectra of its own
+* devices are referred to its gates by the drain gain, weighted by its window (the
+* drains rising from 0.045 to 0.45 V) and divided by G. Noise added during
+* regeneration is left out.
 
 .param vdd=1.8 vccd=1.8 vcm=0.9
 
@@ -49,13 +58,20 @@ coutn outn 0 5f
 
 xdut vdda 0 ibias pd clk inp inn outp outn comparator
 
-* latch holds, open until the latch is frozen
-vhold_drain hold_drain 0 {vdd-0.225}
-vhold_out hold_out 0 {vdd}
-rhold_p hold_drain xdut.latch_p 1e12 noisy=0
-rhold_n hold_drain xdut.latch_n 1e12 noisy=0
-rhold_set hold_out xdut.set_n 1e12 noisy=0
-rhold_reset hold_out xdut.reset_n 1e12 noisy=0
+* holds, open until a point is frozen
+vhold_amp hold_amp 0 {vdd}
+vhold_drain hold_drain 0 0.225
+rhold_ap hold_amp xdut.amp_p 1e12 noisy=0
+rhold_an hold_amp xdut.amp_n 1e12 noisy=0
+rhold_dp hold_drain xdut.latch_p 1e12 noisy=0
+rhold_dn hold_drain xdut.latch_n 1e12 noisy=0
+rhold_set 0 xdut.set 1e12 noisy=0
+rhold_reset 0 xdut.reset 1e12 noisy=0
+
+* kT: 1 kohm of noise through 500 ohm
+vkt kt_in 0 dc 0 ac 1
+rkt_in kt_in kt 1k noisy=0
+rkt kt 0 1k
 
 * the sr latch has no preferred state at DC
 .nodeset v(outp)=0 v(outn)={vdd}
@@ -65,73 +81,125 @@ rhold_reset hold_out xdut.reset_n 1e12 noisy=0
 .control
 set num_threads=1
 
-* preamplifier
-noise v(xdut.amp_p, xdut.amp_n) vin dec 20 1k 10G
-let gain = noise1.onoise_spectrum[0] / noise1.inoise_spectrum[0]
-let preamp = noise2.onoise_total / gain
-set gain_value = $&gain
-set preamp_value = $&preamp
+* thermal energy
+noise v(kt) vkt lin 1 1k 1k
+let kt_value = noise1.onoise_spectrum^2 / 1000
+set kt_text = $&kt_value
 
 * integration window
-tran 1p 2n
+tran 1p 12n
+let amp_cm = (v(xdut.amp_p) + v(xdut.amp_n)) / 2
 let drain_cm = (v(xdut.latch_p) + v(xdut.latch_n)) / 2
-let clock_half = clock_supply / 2
-let drain_end = supply - 0.45
-let t_edge = -1
-let t_end = -1
-meas tran t_edge when v(clk)=$&clock_half rise=1
-meas tran t_end when drain_cm=$&drain_end fall=1
-let window = t_end - t_edge
-set window_value = $&window
+let amp_start = supply - 0.02
+let t_start = -1
+let t_fire = -1
+let t_drain = -1
+let amp_fire = -1
+meas tran t_start when amp_cm=$&amp_start fall=1
+meas tran t_drain when drain_cm=0.045 rise=1
+meas tran t_fire when drain_cm=0.45 rise=1
+meas tran amp_fire find amp_cm at=$&t_fire
+let window = t_fire - t_start
+let latch_window = t_fire - t_drain
+let dv = supply - amp_fire
+set window_text = $&window
+set latch_window_text = $&latch_window
+set dv_text = $&dv
 set window_found = 0
-if t_edge > 0 & t_end > t_edge
+if t_start > 0 & t_drain > 0 & t_fire > t_start & t_fire > t_drain & dv > 0.1
   set window_found = 1
 end
 
-* latch frozen
+* preamplifier frozen halfway through its fall
+let amp_mid = supply - dv / 2
+alter vhold_amp dc = $&amp_mid
 alter vclk dc = $&clock_supply
-alter rhold_p = 10
-alter rhold_n = 10
+alter rhold_ap = 10
+alter rhold_an = 10
 alter rhold_set = 10
 alter rhold_reset = 10
+op
+let tail_current = abs(i(vhold_amp))
+set tail_text = $&tail_current
+ac lin 1 1k 1k
+let gm = abs(v(xdut.amp_p) - v(xdut.amp_n)) / 10
+set gm_text = $&gm
+noise v(xdut.amp_p, xdut.amp_n) vin dec 20 1k 1T 1
+setplot noise2
+let f = real(frequency)
+let x = pi * f * $window_text
+let weighted = inoise_spectrum^2 * (sin(x) / x)^2
+let last = length(f) - 1
+let before = last - 1
+let upper = weighted[1,$&last]
+let lower = weighted[0,$&before]
+let step = f[1,$&last] - f[0,$&before]
+let preamp = sqrt(mean((upper + lower) / 2 * step) * last)
+set preamp_text = $&preamp
+
+* reset noise through the integration gain
+let capacitance = $tail_text * $window_text / (2 * $dv_text)
+let gain = $gm_text * $window_text / capacitance
+let reset = sqrt(2 * $kt_text / capacitance) / gain
+set gain_text = $&gain
+set reset_text = $&reset
+set capacitance_text = $&capacitance
+
+* latch frozen halfway through its integration
+let amp_low = supply - $dv_text
+alter vhold_amp dc = $&amp_low
+alter rhold_dp = 10
+alter rhold_dn = 10
 ac lin 1 1k 1k
 let drain_gain = abs(v(xdut.latch_p) - v(xdut.latch_n)) / abs(v(xdut.amp_p) - v(xdut.amp_n))
-set drain_gain_value = $&drain_gain
+set drain_gain_text = $&drain_gain
 noise v(xdut.latch_p, xdut.latch_n) vin dec 20 1k 1T 1
-setplot noise3
-let own = onoise.m.xdut.xml0.msky130_fd_pr__nfet_01v8^2
-let own = own + onoise.m.xdut.xmlp.msky130_fd_pr__nfet_01v8^2
-let own = own + onoise.m.xdut.xmln.msky130_fd_pr__nfet_01v8^2
-let own = own + onoise.m.xdut.xmxn1.msky130_fd_pr__nfet_01v8^2
-let own = own + onoise.m.xdut.xmxn2.msky130_fd_pr__nfet_01v8^2
+setplot noise4
+let own = onoise.m.xdut.xml0.msky130_fd_pr__pfet_01v8^2
+let own = own + onoise.m.xdut.xmlp.msky130_fd_pr__pfet_01v8^2
+let own = own + onoise.m.xdut.xmln.msky130_fd_pr__pfet_01v8^2
 let own = own + onoise.m.xdut.xmxp1.msky130_fd_pr__pfet_01v8^2
 let own = own + onoise.m.xdut.xmxp2.msky130_fd_pr__pfet_01v8^2
-let own = own + onoise.m.xdut.xmr1.msky130_fd_pr__pfet_01v8^2
-let own = own + onoise.m.xdut.xmr2.msky130_fd_pr__pfet_01v8^2
-let own = own + onoise.m.xdut.xmr3.msky130_fd_pr__pfet_01v8^2
-let own = own + onoise.m.xdut.xmr4.msky130_fd_pr__pfet_01v8^2
+let own = own + onoise.m.xdut.xmxn1.msky130_fd_pr__nfet_01v8^2
+let own = own + onoise.m.xdut.xmxn2.msky130_fd_pr__nfet_01v8^2
+let own = own + onoise.m.xdut.xmr1.msky130_fd_pr__nfet_01v8^2
+let own = own + onoise.m.xdut.xmr2.msky130_fd_pr__nfet_01v8^2
+let own = own + onoise.m.xdut.xmr3.msky130_fd_pr__nfet_01v8^2
+let own = own + onoise.m.xdut.xmr4.msky130_fd_pr__nfet_01v8^2
 let f = real(frequency)
-let x = pi * f * $window_value
-let weighted = own * (sin(x) / x)^2 / $drain_gain_value^2
+let x = pi * f * $latch_window_text
+let weighted = own * (sin(x) / x)^2 / $drain_gain_text^2
 let last = length(f) - 1
 let before = last - 1
 let upper = weighted[1,$&last]
 let lower = weighted[0,$&before]
 let step = f[1,$&last] - f[0,$&before]
 let gate_var = mean((upper + lower) / 2 * step) * last
-let latch = sqrt(gate_var) / $gain_value
+let latch = sqrt(gate_var) / $gain_text
 
-let noise_mv = 1e3 * sqrt($preamp_value^2 + latch^2)
-let preamp_mv = 1e3 * $preamp_value
+let noise_mv = 1e3 * sqrt($preamp_text^2 + $reset_text^2 + latch^2)
+let preamp_mv = 1e3 * $preamp_text
+let reset_mv = 1e3 * $reset_text
 let latch_mv = 1e3 * latch
 let latch_gate_mv = 1e3 * sqrt(gate_var)
-let window_ps = 1e12 * $window_value
-let preamp_gain = $gain_value
+let window_ps = 1e12 * $window_text
+let latch_window_ps = 1e12 * $latch_window_text
+let dv_mv = 1e3 * $dv_text
+let tail_ua = 1e6 * $tail_text
+let gm_us = 1e6 * $gm_text
+let capacitance_ff = 1e15 * $capacitance_text
+let preamp_gain = $gain_text
 if $window_found = 1
-  echo "preamp_gain = $&preamp_gain"
   echo "window_ps = $&window_ps"
+  echo "dv_mv = $&dv_mv"
+  echo "tail_ua = $&tail_ua"
+  echo "gm_us = $&gm_us"
+  echo "capacitance_ff = $&capacitance_ff"
+  echo "preamp_gain = $&preamp_gain"
+  echo "latch_window_ps = $&latch_window_ps"
   echo "latch_gate_mv = $&latch_gate_mv"
   echo "preamp_mv = $&preamp_mv"
+  echo "reset_mv = $&reset_mv"
   echo "latch_mv = $&latch_mv"
   echo "noise_mv = $&noise_mv"
 else

@@ -10,10 +10,10 @@ T {holds the mirror off in power-down} 260 60 0 0 0.2 0.2 {}
 T {tail switch and integration stop} 1780 60 0 0 0.2 0.2 {}
 T {MSP and MSN open once either side of the latch has decided.\nThe preamplifier then stops near 0.9 V instead of running down\nto its tail, which halves the charge drawn from VDDA.} 1780 110 0 0 0.2 0.2 {}
 T {integrating preamplifier} -40 -420 0 0 0.3 0.3 {}
-T {lvt pair, 28 x 0.35 in 4 fingers:\n9.8 um2 a device keeps the offset sigma near 2 mV} -40 -240 0 0 0.2 0.2 {}
+T {lvt pair, 28 x 0.5 in 4 fingers, 14 um2 a device:\nat 28 x 0.35 the offset sigma was 3.0 mV} -40 -240 0 0 0.2 0.2 {}
 T {0.5 um precharge: a wider one kicks the outputs\nfurther above VDDA at each rising CLK} 580 -240 0 0 0.2 0.2 {}
 T {strongarm latch, pfet input} -40 -1320 0 0 0.3 0.3 {}
-T {the pfet pair stays off until the preamplifier outputs\nhave fallen by about one threshold, so the latch fires\nby itself once the preamplifier has built its gain} 500 -740 0 0 0.2 0.2 {}
+T {the pfet pair stays off until the preamplifier outputs\nhave fallen by about one threshold, so the latch fires\nby itself once the preamplifier has built its gain.\nAt 0.3 um its threshold is higher than at 0.15 um, so the\npreamplifier gain at ff and 85 C is 19 instead of 8.} 500 -740 0 0 0.2 0.2 {}
 T {output buffers and sr latch} -40 -2120 0 0 0.3 0.3 {}
 T {The pmos of the static gates are 0.25 um long. At 0.15 um each\nleaks 37 nA when off at ff and 85 C, which took the power-down\ncurrent to 0.15 uA.} 1100 -2060 0 0 0.2 0.2 {}
 T {One inverter on each latch output keeps the nand latch's\nstate-dependent input capacitance off the latch nodes.} 1100 -1620 0 0 0.2 0.2 {}
@@ -190,7 +190,7 @@ C {devices/lab_pin.sym} 2380 -150 0 0 {name=l34 lab=reset_buf_n}
 C {devices/lab_pin.sym} 2420 -120 0 1 {name=l35 lab=VSSA}
 C {devices/lab_pin.sym} 2420 -150 0 1 {name=l36 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -300 0 0 {name=MINP
-L=0.35
+L=0.5
 W=28
 nf=4
 mult=1
@@ -208,7 +208,7 @@ C {devices/lab_pin.sym} -20 -300 0 0 {name=l38 lab=INP}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l39 lab=tail}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l40 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -300 0 0 {name=MINN
-L=0.35
+L=0.5
 W=28
 nf=4
 mult=1
@@ -316,7 +316,7 @@ C {devices/lab_pin.sym} -20 -1200 0 0 {name=l62 lab=clk_n}
 C {devices/lab_pin.sym} 20 -1170 0 1 {name=l63 lab=latch_tail}
 C {devices/lab_pin.sym} 20 -1200 0 1 {name=l64 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -1000 0 0 {name=MLP
-L=0.15
+L=0.3
 W=2
 nf=1
 mult=1
@@ -334,7 +334,7 @@ C {devices/lab_pin.sym} -20 -1000 0 0 {name=l66 lab=amp_n}
 C {devices/lab_pin.sym} 20 -970 0 1 {name=l67 lab=latch_p}
 C {devices/lab_pin.sym} 20 -1000 0 1 {name=l68 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -1000 0 0 {name=MLN
-L=0.15
+L=0.3
 W=2
 nf=1
 mult=1
@@ -352,7 +352,7 @@ C {devices/lab_pin.sym} 280 -1000 0 0 {name=l70 lab=amp_p}
 C {devices/lab_pin.sym} 320 -970 0 1 {name=l71 lab=latch_n}
 C {devices/lab_pin.sym} 320 -1000 0 1 {name=l72 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -800 0 0 {name=MXP1
-L=0.15
+L=0.3
 W=1
 nf=1
 mult=1
@@ -370,7 +370,7 @@ C {devices/lab_pin.sym} -20 -800 0 0 {name=l74 lab=reset}
 C {devices/lab_pin.sym} 20 -770 0 1 {name=l75 lab=set}
 C {devices/lab_pin.sym} 20 -800 0 1 {name=l76 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -800 0 0 {name=MXP2
-L=0.15
+L=0.3
 W=1
 nf=1
 mult=1
@@ -388,7 +388,7 @@ C {devices/lab_pin.sym} 280 -800 0 0 {name=l78 lab=set}
 C {devices/lab_pin.sym} 320 -770 0 1 {name=l79 lab=reset}
 C {devices/lab_pin.sym} 320 -800 0 1 {name=l80 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -600 0 0 {name=MXN1
-L=0.15
+L=0.3
 W=0.5
 nf=1
 mult=1
@@ -406,7 +406,7 @@ C {devices/lab_pin.sym} -20 -600 0 0 {name=l82 lab=reset}
 C {devices/lab_pin.sym} 20 -570 0 1 {name=l83 lab=VSSA}
 C {devices/lab_pin.sym} 20 -600 0 1 {name=l84 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -600 0 0 {name=MXN2
-L=0.15
+L=0.3
 W=0.5
 nf=1
 mult=1

@@ -57,7 +57,7 @@ while step < 16
     end
   end
   alter vtrial dc = $&trial
-  tran 10p 10n
+  tran 10p 20n
   let decision = v(outp)[length(v(outp)) - 1] gt half
   set decision_value = $&decision
   destroy
