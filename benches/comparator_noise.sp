@@ -6,8 +6,8 @@ comparator input-referred noise
 * inside it. Three terms add in power.
 *
 * Window: from the preamplifier common mode falling 20 mV below VDDA until the
-* common mode of the latch pair's drains has risen through 0.45 V, where the latch
-* takes over. The outputs have then fallen by dv.
+* common mode of the latch pair's drains has risen by 0.45 V from its level at the
+* strobe, where the latch takes over. The outputs have then fallen by dv.
 *
 * Preamplifier: frozen halfway through its fall (CLK high, outputs held at
 * VDDA - dv/2 and the latch outputs at VSSA, through resistors that make no noise).
@@ -19,10 +19,10 @@ comparator input-referred noise
 * point. kT comes from the noise of a resistor at the temperature of the run.
 *
 * Latch: frozen halfway through its own integration (preamplifier outputs held at
-* VDDA - dv, latch drains at 0.225 V, latch outputs at VSSA). The spectra of its own
-* devices are referred to its gates by the drain gain, weighted by its window (the
-* drains rising from 0.045 to 0.45 V) and divided by G. Noise added during
-* regeneration is left out.
+* VDDA - dv, latch drains 0.225 V above their level at the strobe, latch outputs at
+* VSSA). The spectra of its own devices are referred to its gates by the drain gain,
+* weighted by its window (the drains rising by 0.045 to 0.45 V) and divided by G.
+* Noise added during regeneration is left out.
 
 .param vdd=1.8 vccd=1.8 vcm=0.9
 
@@ -91,13 +91,21 @@ tran 1p 12n
 let amp_cm = (v(xdut.amp_p) + v(xdut.amp_n)) / 2
 let drain_cm = (v(xdut.latch_p) + v(xdut.latch_n)) / 2
 let amp_start = supply - 0.02
+let clock_half = clock_supply / 2
+let t_edge = -1
 let t_start = -1
 let t_fire = -1
 let t_drain = -1
 let amp_fire = -1
+let drain_rest = -1
+meas tran t_edge when v(clk)=$&clock_half rise=1
+meas tran drain_rest find drain_cm at=$&t_edge
+let drain_begin = drain_rest + 0.045
+let drain_end = drain_rest + 0.45
+set drain_rest_text = $&drain_rest
 meas tran t_start when amp_cm=$&amp_start fall=1
-meas tran t_drain when drain_cm=0.045 rise=1
-meas tran t_fire when drain_cm=0.45 rise=1
+meas tran t_drain when drain_cm=$&drain_begin rise=1
+meas tran t_fire when drain_cm=$&drain_end rise=1
 meas tran amp_fire find amp_cm at=$&t_fire
 let window = t_fire - t_start
 let latch_window = t_fire - t_drain
@@ -106,7 +114,7 @@ set window_text = $&window
 set latch_window_text = $&latch_window
 set dv_text = $&dv
 set window_found = 0
-if t_start > 0 & t_drain > 0 & t_fire > t_start & t_fire > t_drain & dv > 0.1
+if t_edge > 0 & t_start > t_edge & t_drain > t_edge & t_fire > t_start & t_fire > t_drain & dv > 0.1
   set window_found = 1
 end
 
@@ -147,7 +155,9 @@ set capacitance_text = $&capacitance
 
 * latch frozen halfway through its integration
 let amp_low = supply - $dv_text
+let drain_mid = $drain_rest_text + 0.225
 alter vhold_amp dc = $&amp_low
+alter vhold_drain dc = $&drain_mid
 alter rhold_dp = 10
 alter rhold_dn = 10
 ac lin 1 1k 1k
@@ -164,8 +174,6 @@ let own = own + onoise.m.xdut.xmxn1.msky130_fd_pr__nfet_01v8^2
 let own = own + onoise.m.xdut.xmxn2.msky130_fd_pr__nfet_01v8^2
 let own = own + onoise.m.xdut.xmr1.msky130_fd_pr__nfet_01v8^2
 let own = own + onoise.m.xdut.xmr2.msky130_fd_pr__nfet_01v8^2
-let own = own + onoise.m.xdut.xmr3.msky130_fd_pr__nfet_01v8^2
-let own = own + onoise.m.xdut.xmr4.msky130_fd_pr__nfet_01v8^2
 let f = real(frequency)
 let x = pi * f * $latch_window_text
 let weighted = own * (sin(x) / x)^2 / $drain_gain_text^2
@@ -184,6 +192,7 @@ let latch_mv = 1e3 * latch
 let latch_gate_mv = 1e3 * sqrt(gate_var)
 let window_ps = 1e12 * $window_text
 let latch_window_ps = 1e12 * $latch_window_text
+let drain_rest_mv = 1e3 * $drain_rest_text
 let dv_mv = 1e3 * $dv_text
 let tail_ua = 1e6 * $tail_text
 let gm_us = 1e6 * $gm_text
@@ -197,6 +206,7 @@ if $window_found = 1
   echo "capacitance_ff = $&capacitance_ff"
   echo "preamp_gain = $&preamp_gain"
   echo "latch_window_ps = $&latch_window_ps"
+  echo "drain_rest_mv = $&drain_rest_mv"
   echo "latch_gate_mv = $&latch_gate_mv"
   echo "preamp_mv = $&preamp_mv"
   echo "reset_mv = $&reset_mv"

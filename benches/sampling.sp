@@ -50,7 +50,8 @@ xcdacn TOPN 0 VREF VREF VREF VREF VREF VREF VREF VREF VREF VREF VREF VREF VREF V
 + v(xswn.pgate) v(xswn.casc)
 + v(xcm.en_b) v(xcm.en_d) v(xcm.en_c) v(xcm.boot) v(xcm.cap_top) v(xcm.cap_bot) v(xcm.pgate) v(xcm.casc)
 + v(IBIAS) v(outp) v(outn) v(xcmp.tail) v(xcmp.amp_p) v(xcmp.amp_n) v(xcmp.latch_tail) v(xcmp.latch_p)
-+ v(xcmp.latch_n) v(xcmp.set_n) v(xcmp.reset_n) v(xcmp.set) v(xcmp.reset) v(xcmp.set_buf_n) v(xcmp.reset_buf_n)
++ v(xcmp.latch_n) v(xcmp.clk_n) v(xcmp.tail_switch) v(xcmp.stop_p) v(xcmp.stop_n) v(xcmp.set) v(xcmp.reset)
++ v(xcmp.set_buf_n) v(xcmp.reset_buf_n)
 + v(xcmp.nand_p) v(xcmp.nand_n)
 
 .control

@@ -69,8 +69,8 @@ xcore VDDA 0 VCCD 0 VREF VCM IBIAS VINP VINN CLK CLK_CTL SAMPLE_CTL COMP_CLK_CTL
 + v(xcore.xswn.cap_top) v(xcore.xswn.cap_bot) v(xcore.xswn.pgate) v(xcore.xswn.casc) v(xcore.xcm.en_b)
 + v(xcore.xcm.en_d) v(xcore.xcm.en_c) v(xcore.xcm.boot) v(xcore.xcm.cap_top) v(xcore.xcm.cap_bot)
 + v(xcore.xcm.pgate) v(xcore.xcm.casc) v(xcore.xcmp.tail) v(xcore.xcmp.amp_p) v(xcore.xcmp.amp_n)
-+ v(xcore.xcmp.latch_tail) v(xcore.xcmp.latch_p) v(xcore.xcmp.latch_n) v(xcore.xcmp.set_n)
-+ v(xcore.xcmp.reset_n) v(xcore.xcmp.set) v(xcore.xcmp.reset) v(xcore.xcmp.set_buf_n)
++ v(xcore.xcmp.latch_tail) v(xcore.xcmp.latch_p) v(xcore.xcmp.latch_n) v(xcore.xcmp.clk_n)
++ v(xcore.xcmp.tail_switch) v(xcore.xcmp.stop_p) v(xcore.xcmp.stop_n) v(xcore.xcmp.set) v(xcore.xcmp.reset) v(xcore.xcmp.set_buf_n)
 + v(xcore.xcmp.reset_buf_n) v(xcore.xcmp.nand_p) v(xcore.xcmp.nand_n)
 .save v(xcore.bp0) v(xcore.bp1) v(xcore.bp2) v(xcore.bp3) v(xcore.bp4) v(xcore.bp5) v(xcore.bp6) v(xcore.bp7)
 + v(xcore.bp8) v(xcore.bp9) v(xcore.bp10) v(xcore.bp11) v(xcore.bp12) v(xcore.bp13) v(xcore.bp14)

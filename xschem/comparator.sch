@@ -17,6 +17,7 @@ T {the pfet pair stays off until the preamplifier outputs\nhave fallen by about 
 T {output buffers and sr latch} -40 -2120 0 0 0.3 0.3 {}
 T {The pmos of the static gates are 0.25 um long. At 0.15 um each\nleaks 37 nA when off at ff and 85 C, which took the power-down\ncurrent to 0.15 uA.} 1100 -2060 0 0 0.2 0.2 {}
 T {One inverter on each latch output keeps the nand latch's\nstate-dependent input capacitance off the latch nodes.} 1100 -1620 0 0 0.2 0.2 {}
+T {4 by 4 um mim capacitor: the pfet pair turning off at each reset\nlifted the floating latch tail to 2.02 V} 600 -1100 0 0 0.2 0.2 {}
 T {a 2 by 2 um mim capacitor on each nand stack node: a falling gate pulled the floating node\n0.2 V below VSSA while the output sat at VDDA} 1900 -1760 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -600 -2600 0 0 {name=p1 lab=VDDA}
 C {devices/iopin.sym} -600 -2560 0 0 {name=p2 lab=VSSA}
@@ -459,42 +460,6 @@ C {devices/lab_pin.sym} 920 -1030 0 1 {name=l93 lab=reset}
 C {devices/lab_pin.sym} 880 -1000 0 0 {name=l94 lab=clk_n}
 C {devices/lab_pin.sym} 920 -970 0 1 {name=l95 lab=VSSA}
 C {devices/lab_pin.sym} 920 -1000 0 1 {name=l96 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -1000 0 0 {name=MR3
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1220 -1030 0 1 {name=l97 lab=latch_p}
-C {devices/lab_pin.sym} 1180 -1000 0 0 {name=l98 lab=clk_n}
-C {devices/lab_pin.sym} 1220 -970 0 1 {name=l99 lab=VSSA}
-C {devices/lab_pin.sym} 1220 -1000 0 1 {name=l100 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -1000 0 0 {name=MR4
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1520 -1030 0 1 {name=l101 lab=latch_n}
-C {devices/lab_pin.sym} 1480 -1000 0 0 {name=l102 lab=clk_n}
-C {devices/lab_pin.sym} 1520 -970 0 1 {name=l103 lab=VSSA}
-C {devices/lab_pin.sym} 1520 -1000 0 1 {name=l104 lab=VSSA}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -1600 0 0 {name=MI1
 L=0.25
 W=0.84
@@ -509,10 +474,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -1630 0 1 {name=l105 lab=VDDA}
-C {devices/lab_pin.sym} -20 -1600 0 0 {name=l106 lab=set}
-C {devices/lab_pin.sym} 20 -1570 0 1 {name=l107 lab=set_buf_n}
-C {devices/lab_pin.sym} 20 -1600 0 1 {name=l108 lab=VDDA}
+C {devices/lab_pin.sym} 20 -1630 0 1 {name=l97 lab=VDDA}
+C {devices/lab_pin.sym} -20 -1600 0 0 {name=l98 lab=set}
+C {devices/lab_pin.sym} 20 -1570 0 1 {name=l99 lab=set_buf_n}
+C {devices/lab_pin.sym} 20 -1600 0 1 {name=l100 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -1450 0 0 {name=MI2
 L=0.15
 W=0.42
@@ -527,10 +492,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -1480 0 1 {name=l109 lab=set_buf_n}
-C {devices/lab_pin.sym} -20 -1450 0 0 {name=l110 lab=set}
-C {devices/lab_pin.sym} 20 -1420 0 1 {name=l111 lab=VSSA}
-C {devices/lab_pin.sym} 20 -1450 0 1 {name=l112 lab=VSSA}
+C {devices/lab_pin.sym} 20 -1480 0 1 {name=l101 lab=set_buf_n}
+C {devices/lab_pin.sym} -20 -1450 0 0 {name=l102 lab=set}
+C {devices/lab_pin.sym} 20 -1420 0 1 {name=l103 lab=VSSA}
+C {devices/lab_pin.sym} 20 -1450 0 1 {name=l104 lab=VSSA}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -1600 0 0 {name=MI3
 L=0.25
 W=0.84
@@ -545,10 +510,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 -1630 0 1 {name=l113 lab=VDDA}
-C {devices/lab_pin.sym} 280 -1600 0 0 {name=l114 lab=reset}
-C {devices/lab_pin.sym} 320 -1570 0 1 {name=l115 lab=reset_buf_n}
-C {devices/lab_pin.sym} 320 -1600 0 1 {name=l116 lab=VDDA}
+C {devices/lab_pin.sym} 320 -1630 0 1 {name=l105 lab=VDDA}
+C {devices/lab_pin.sym} 280 -1600 0 0 {name=l106 lab=reset}
+C {devices/lab_pin.sym} 320 -1570 0 1 {name=l107 lab=reset_buf_n}
+C {devices/lab_pin.sym} 320 -1600 0 1 {name=l108 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -1450 0 0 {name=MI4
 L=0.15
 W=0.42
@@ -563,10 +528,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 -1480 0 1 {name=l117 lab=reset_buf_n}
-C {devices/lab_pin.sym} 280 -1450 0 0 {name=l118 lab=reset}
-C {devices/lab_pin.sym} 320 -1420 0 1 {name=l119 lab=VSSA}
-C {devices/lab_pin.sym} 320 -1450 0 1 {name=l120 lab=VSSA}
+C {devices/lab_pin.sym} 320 -1480 0 1 {name=l109 lab=reset_buf_n}
+C {devices/lab_pin.sym} 280 -1450 0 0 {name=l110 lab=reset}
+C {devices/lab_pin.sym} 320 -1420 0 1 {name=l111 lab=VSSA}
+C {devices/lab_pin.sym} 320 -1450 0 1 {name=l112 lab=VSSA}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -2000 0 0 {name=MS1
 L=0.25
 W=0.84
@@ -581,10 +546,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -2030 0 1 {name=l121 lab=VDDA}
-C {devices/lab_pin.sym} -20 -2000 0 0 {name=l122 lab=set_buf_n}
-C {devices/lab_pin.sym} 20 -1970 0 1 {name=l123 lab=OUTP}
-C {devices/lab_pin.sym} 20 -2000 0 1 {name=l124 lab=VDDA}
+C {devices/lab_pin.sym} 20 -2030 0 1 {name=l113 lab=VDDA}
+C {devices/lab_pin.sym} -20 -2000 0 0 {name=l114 lab=set_buf_n}
+C {devices/lab_pin.sym} 20 -1970 0 1 {name=l115 lab=OUTP}
+C {devices/lab_pin.sym} 20 -2000 0 1 {name=l116 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -2000 0 0 {name=MS2
 L=0.25
 W=0.84
@@ -599,10 +564,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 -2030 0 1 {name=l125 lab=VDDA}
-C {devices/lab_pin.sym} 280 -2000 0 0 {name=l126 lab=OUTN}
-C {devices/lab_pin.sym} 320 -1970 0 1 {name=l127 lab=OUTP}
-C {devices/lab_pin.sym} 320 -2000 0 1 {name=l128 lab=VDDA}
+C {devices/lab_pin.sym} 320 -2030 0 1 {name=l117 lab=VDDA}
+C {devices/lab_pin.sym} 280 -2000 0 0 {name=l118 lab=OUTN}
+C {devices/lab_pin.sym} 320 -1970 0 1 {name=l119 lab=OUTP}
+C {devices/lab_pin.sym} 320 -2000 0 1 {name=l120 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -1850 0 0 {name=MS3
 L=0.15
 W=0.84
@@ -617,10 +582,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -1880 0 1 {name=l129 lab=OUTP}
-C {devices/lab_pin.sym} -20 -1850 0 0 {name=l130 lab=set_buf_n}
-C {devices/lab_pin.sym} 20 -1820 0 1 {name=l131 lab=nand_p}
-C {devices/lab_pin.sym} 20 -1850 0 1 {name=l132 lab=VSSA}
+C {devices/lab_pin.sym} 20 -1880 0 1 {name=l121 lab=OUTP}
+C {devices/lab_pin.sym} -20 -1850 0 0 {name=l122 lab=set_buf_n}
+C {devices/lab_pin.sym} 20 -1820 0 1 {name=l123 lab=nand_p}
+C {devices/lab_pin.sym} 20 -1850 0 1 {name=l124 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -1850 0 0 {name=MS4
 L=0.15
 W=0.84
@@ -635,10 +600,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 -1880 0 1 {name=l133 lab=nand_p}
-C {devices/lab_pin.sym} 280 -1850 0 0 {name=l134 lab=OUTN}
-C {devices/lab_pin.sym} 320 -1820 0 1 {name=l135 lab=VSSA}
-C {devices/lab_pin.sym} 320 -1850 0 1 {name=l136 lab=VSSA}
+C {devices/lab_pin.sym} 320 -1880 0 1 {name=l125 lab=nand_p}
+C {devices/lab_pin.sym} 280 -1850 0 0 {name=l126 lab=OUTN}
+C {devices/lab_pin.sym} 320 -1820 0 1 {name=l127 lab=VSSA}
+C {devices/lab_pin.sym} 320 -1850 0 1 {name=l128 lab=VSSA}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -2000 0 0 {name=MS5
 L=0.25
 W=0.84
@@ -653,10 +618,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 -2030 0 1 {name=l137 lab=VDDA}
-C {devices/lab_pin.sym} 580 -2000 0 0 {name=l138 lab=reset_buf_n}
-C {devices/lab_pin.sym} 620 -1970 0 1 {name=l139 lab=OUTN}
-C {devices/lab_pin.sym} 620 -2000 0 1 {name=l140 lab=VDDA}
+C {devices/lab_pin.sym} 620 -2030 0 1 {name=l129 lab=VDDA}
+C {devices/lab_pin.sym} 580 -2000 0 0 {name=l130 lab=reset_buf_n}
+C {devices/lab_pin.sym} 620 -1970 0 1 {name=l131 lab=OUTN}
+C {devices/lab_pin.sym} 620 -2000 0 1 {name=l132 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -2000 0 0 {name=MS6
 L=0.25
 W=0.84
@@ -671,10 +636,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 -2030 0 1 {name=l141 lab=VDDA}
-C {devices/lab_pin.sym} 880 -2000 0 0 {name=l142 lab=OUTP}
-C {devices/lab_pin.sym} 920 -1970 0 1 {name=l143 lab=OUTN}
-C {devices/lab_pin.sym} 920 -2000 0 1 {name=l144 lab=VDDA}
+C {devices/lab_pin.sym} 920 -2030 0 1 {name=l133 lab=VDDA}
+C {devices/lab_pin.sym} 880 -2000 0 0 {name=l134 lab=OUTP}
+C {devices/lab_pin.sym} 920 -1970 0 1 {name=l135 lab=OUTN}
+C {devices/lab_pin.sym} 920 -2000 0 1 {name=l136 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -1850 0 0 {name=MS7
 L=0.15
 W=0.84
@@ -689,10 +654,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 -1880 0 1 {name=l145 lab=OUTN}
-C {devices/lab_pin.sym} 580 -1850 0 0 {name=l146 lab=reset_buf_n}
-C {devices/lab_pin.sym} 620 -1820 0 1 {name=l147 lab=nand_n}
-C {devices/lab_pin.sym} 620 -1850 0 1 {name=l148 lab=VSSA}
+C {devices/lab_pin.sym} 620 -1880 0 1 {name=l137 lab=OUTN}
+C {devices/lab_pin.sym} 580 -1850 0 0 {name=l138 lab=reset_buf_n}
+C {devices/lab_pin.sym} 620 -1820 0 1 {name=l139 lab=nand_n}
+C {devices/lab_pin.sym} 620 -1850 0 1 {name=l140 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -1850 0 0 {name=MS8
 L=0.15
 W=0.84
@@ -707,13 +672,22 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 -1880 0 1 {name=l149 lab=nand_n}
-C {devices/lab_pin.sym} 880 -1850 0 0 {name=l150 lab=OUTP}
-C {devices/lab_pin.sym} 920 -1820 0 1 {name=l151 lab=VSSA}
-C {devices/lab_pin.sym} 920 -1850 0 1 {name=l152 lab=VSSA}
+C {devices/lab_pin.sym} 920 -1880 0 1 {name=l141 lab=nand_n}
+C {devices/lab_pin.sym} 880 -1850 0 0 {name=l142 lab=OUTP}
+C {devices/lab_pin.sym} 920 -1820 0 1 {name=l143 lab=VSSA}
+C {devices/lab_pin.sym} 920 -1850 0 1 {name=l144 lab=VSSA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -400 0 0 {name=CAP model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 -430 0 1 {name=l145 lab=amp_p}
+C {devices/lab_pin.sym} 1200 -370 0 1 {name=l146 lab=VSSA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -400 0 0 {name=CAN model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 -430 0 1 {name=l147 lab=amp_n}
+C {devices/lab_pin.sym} 1500 -370 0 1 {name=l148 lab=VSSA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -1200 0 0 {name=CLT model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 -1230 0 1 {name=l149 lab=latch_tail}
+C {devices/lab_pin.sym} 600 -1170 0 1 {name=l150 lab=VSSA}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -1850 0 0 {name=CNP model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1900 -1880 0 1 {name=l153 lab=nand_p}
-C {devices/lab_pin.sym} 1900 -1820 0 1 {name=l154 lab=VSSA}
+C {devices/lab_pin.sym} 1900 -1880 0 1 {name=l151 lab=nand_p}
+C {devices/lab_pin.sym} 1900 -1820 0 1 {name=l152 lab=VSSA}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 -1850 0 0 {name=CNN model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2200 -1880 0 1 {name=l155 lab=nand_n}
-C {devices/lab_pin.sym} 2200 -1820 0 1 {name=l156 lab=VSSA}
+C {devices/lab_pin.sym} 2200 -1880 0 1 {name=l153 lab=nand_n}
+C {devices/lab_pin.sym} 2200 -1820 0 1 {name=l154 lab=VSSA}
