@@ -244,12 +244,16 @@ lower on the transistors, as in the agreement run.
 Planted fault
 -------------
 
-``tests/faults/comparator_pair_width.patch`` leaves MINN of the preamplifier pair at
-20 um while MINP is 28 um. The comparator then carries about 18 to 21 mV of systematic
-offset, at the edge of the calibration's 8 LSB headroom, and in the first mismatch
-sample at tt calibration clips, giving DNL 0.98 LSB and SNDR 51.5 dB
-(``signoff sim`` of the model bench on a patched copy, 2026-12-25). The sign-off run
-applies it against the sndr row.
+``tests/faults/comparator_pair_length.patch`` leaves MINN of the preamplifier pair at
+the 0.15 um default length of the kit symbol while MINP is 0.5 um long. The comparator
+then trips at 18.8 to 24.0 mV over the four mismatch samples at tt, beyond the
+calibration's 8 LSB headroom, and in sample 3 calibration clips, giving SNDR
+54.49 dB, with DNL up to 0.98 LSB (``signoff sim signoff/rhinocal.toml model --corner
+tt`` on a patched copy, 2026-12-25). The sign-off run applies it against the sndr row.
+
+The fault used with the former static preamplifier left MINN at 20 um while MINP was
+28 um. With the integrating preamplifier that gives only -2.7 mV at tt without
+mismatch, well inside the headroom, so it was replaced.
 
 A first candidate shrank the sampler's boost capacitor to 8 by 1 um. It did not move
 any figure the wrong way: with a smaller boost the held samples showed less charge

@@ -8,12 +8,13 @@ T {preamplifier bias} -40 60 0 0 0.3 0.3 {}
 T {four copies of the diode give the tail 20 uA,\nbut only while MSW, MSP and MSN all conduct} 580 60 0 0 0.2 0.2 {}
 T {holds the mirror off in power-down} 260 60 0 0 0.2 0.2 {}
 T {tail switch and integration stop} 1780 60 0 0 0.2 0.2 {}
-T {MSP and MSN open once either side of the latch has decided.\nThe preamplifier then stops near 0.9 V instead of running down\nto its tail, which halves the charge drawn from VDDA.} 1780 110 0 0 0.2 0.2 {}
+T {MSP and MSN open the tail once either side of the latch has decided.\nWithout them the outputs ran down to VSSA in every strobe, and the\ncomparator drew 4.7 uA instead of 2.7 uA at tt while strobing at 16 MHz.} 1780 110 0 0 0.2 0.2 {}
 T {integrating preamplifier} -40 -420 0 0 0.3 0.3 {}
 T {lvt pair, 28 x 0.5 in 4 fingers, 14 um2 a device:\nat 28 x 0.35 the offset sigma was 3.0 mV} -40 -240 0 0 0.2 0.2 {}
 T {0.5 um precharge: a wider one kicks the outputs\nfurther above VDDA at each rising CLK} 580 -240 0 0 0.2 0.2 {}
+T {8 fF on each output: the pair turning on at each strobe\nlifted an output 0.19 V above VDDA without it} 1180 -240 0 0 0.2 0.2 {}
 T {strongarm latch, pfet input} -40 -1320 0 0 0.3 0.3 {}
-T {the pfet pair stays off until the preamplifier outputs\nhave fallen by about one threshold, so the latch fires\nby itself once the preamplifier has built its gain.\nAt 0.3 um its threshold is higher than at 0.15 um, so the\npreamplifier gain at ff and 85 C is 19 instead of 8.} 500 -740 0 0 0.2 0.2 {}
+T {the pfet pair stays off until the preamplifier outputs\nhave fallen by about one threshold, so the latch fires\nby itself once the preamplifier has built its gain.\nAt 0.3 um its threshold is higher than at 0.15 um, so the\npreamplifier gain at ff and 85 C is 18 instead of 8.} 500 -740 0 0 0.2 0.2 {}
 T {output buffers and sr latch} -40 -2120 0 0 0.3 0.3 {}
 T {The pmos of the static gates are 0.25 um long. At 0.15 um each\nleaks 37 nA when off at ff and 85 C, which took the power-down\ncurrent to 0.15 uA.} 1100 -2060 0 0 0.2 0.2 {}
 T {One inverter on each latch output keeps the nand latch's\nstate-dependent input capacitance off the latch nodes.} 1100 -1620 0 0 0.2 0.2 {}
