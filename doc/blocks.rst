@@ -81,19 +81,19 @@ signoff/rhinocal.toml sampling --corner CORNER``.
 ================================== ======== ======== ======== ============
 Figure                             tt       ss       ff       Limit
 ================================== ======== ======== ======== ============
-hold_droop_lsb                     0.0172   0.0162   0.0127   0.25 LSB
-hd3_dbc                            -74.33   -79.04   -78.10   -68 dBc
+hold_droop_lsb                     0.0021   0.0017   0.0059   0.25 LSB
+hd3_dbc                            -74.16   -79.97   -76.99   -68 dBc
 gain (held over input)             0.9980   0.9988   0.9970
-device_v_max (1.8 V devices)       1.958    1.792    2.133    1.98 V
-device_v_max_thick (M10)           2.176    2.296    2.026    5.0 V
-wall time of the run               16.9 s   16.5 s   20.3 s
+device_v_max (1.8 V devices)       1.935    1.808    2.122    1.98 V
+device_v_max_thick (M10)           2.176    2.298    2.028    5.0 V
 ================================== ======== ======== ======== ============
 
 The device_v_max row is met at tt and ss and missed at ff, where VDDA itself sits
 at 1.98 V and every edge overshoot beyond a rail goes past the rating. The largest
-pair at ff is in the comparator (its preamplifier outputs after each reset), and the
-samplers' own worst is 2.078 V across M11 from the cascode node's overshoot above
-VDDA as the switch opens (doc/notes/device-voltage-mend.rst). The bootstrapped pairs
+pair at ff is in the comparator (its preamplifier outputs as the input pair turns on
+at each strobe, doc/notes/comparator-dynamic-device-voltage.rst). In the run with
+the former comparator the samplers' own worst was 2.078 V across M11 from the cascode
+node's overshoot above VDDA as the switch opens (doc/notes/device-voltage-mend.rst). The bootstrapped pairs
 of MS and M6 stay under 1.98 V at every corner. The on-resistance from 0.3 to 1.5 V
 at ss and 1.62 V is at most 227.4 ohm at 85 C and 178.0 ohm at -20 C
 (``bootstrap_ron.sp`` with its ``.temp`` line set to each). ``bootstrap_sine.sp`` and

@@ -2,54 +2,105 @@ Comparator
 ==========
 
 The comparator decides one bit of the search on each rising edge of CLK. An
-nfet_01v8_lvt preamplifier drives a StrongARM latch, and a NAND SR latch holds the
-decision through the reset half of the clock, so the controller can sample OUTP on
-the falling edge. The cell is one flat schematic, ``xschem/comparator.sch``. Every
-figure below comes from that schematic, simulated with the kit's junction areas and
-no wire loads inside the cell.
+nfet_01v8_lvt preamplifier integrates the input difference onto its own output
+nodes, a StrongARM latch with a pfet input pair decides once those nodes have fallen
+far enough, and a NAND SR latch holds the decision through the reset half of the
+clock, so the controller can sample OUTP on the falling edge. The preamplifier draws
+current only during a decision. The cell is one flat schematic,
+``xschem/comparator.sch``. Every figure below comes from that schematic, simulated
+with the kit's junction areas and no wire loads inside the cell.
 
 Preamplifier
 ------------
 
-The 5 uA that enters IBIAS biases a diode-connected nfet_01v8 of 2/2 um. Four copies
-of that device, each its own instance, give the preamplifier a 20 uA tail. The input
-pair is 28/0.35 um in four fingers (9.8 um² a device), and its loads are res_high_po
-resistors of 0.35 by 60 um, about 60 kohm each. The differential gain is 9 to 13
-over the corners and temperatures. A 2 by 2 um cap_mim_m3_1 (8 fF) between the two
-outputs sets the differential bandwidth to about 80 MHz at tt with CLK low (a time
-constant of 2.0 ns, from an .ac of the schematic; 87 MHz before MKP and MKN were
-added). It limits the noise bandwidth and still lets the outputs recover from a
-full-scale step well within the low half of the clock.
+While CLK is low, MPP and MPN hold both preamplifier outputs (amp_p, amp_n) at VDDA
+and the tail is open. When CLK rises, MSW closes the tail, and four copies of the
+IBIAS diode (MT1 to MT4, each 2/2 um like MB) draw 20 uA through the input pair.
+The pair is 28/0.5 um in four fingers (14 um² a device) and runs in weak inversion.
+Its current discharges the outputs, about 29 fF each, at some 0.3 V/ns, and the
+input difference appears as a difference of the two slopes. A 2 by 2 um MIM
+capacitor (CAP, CAN) makes up 8 fF of each output. It limits the rise of the outputs
+above VDDA when the pair turns on at each strobe, which took the pair to 1.986 V
+from drain to body in the sampling bench at tt without it.
+
+MSP and MSN, in series with MSW, are driven by the buffered latch outputs set_buf_n
+and reset_buf_n. Both are high until one side of the latch has decided, so the tail
+opens as soon as the decision is made. Without them the outputs ran down to VSSA in
+every strobe (doc/notes/comparator-dynamic-preamp-charge.rst).
+
+The preamplifier is biased from IBIAS and gated by PD: PD pulls the bias gate to
+VSSA, so the tail stays open whatever CLK does.
 
 StrongARM latch and outputs
 ---------------------------
 
-The latch has a 2/0.15 um tail switched by CLK, a 4/0.15 um input pair driven by the
-preamplifier outputs, cross-coupled 1/0.15 um nfet and pfet pairs, and four 0.5/0.15
-um pfets that precharge both output nodes and both integration nodes to VDDA while
-CLK is low. Each latch output drives two inverters in series, and the second
-inverter drives one input of the NAND SR latch. The inverters load both sides of the
-latch equally whatever state the SR latch holds (doc/notes/comparator-output-hysteresis.rst).
-Every pfet of the static gates is 0.25 um long to limit leakage in power-down
-(doc/notes/comparator-pmos-leakage.rst).
+The latch has a pfet tail ML0 and a pfet input pair MLP and MLN, whose gates are the
+preamplifier outputs (MLP on amp_n, so that the set side wins when INP is above
+INN). Cross-coupled pfets and nfets regenerate. While CLK is low, MR1 and MR2 hold
+both outputs (set, reset) at VSSA, and the pair drains (latch_p, latch_n) discharge
+through the cross-coupled pfets to about 0.55 V. ML0, MR1 and MR2 are driven by clk_n
+from the inverter MCP and MCN. A 4 by 4 um MIM capacitor (CLT) holds the latch tail,
+which floats while CLK is low. Without it the pair's channel charge lifted the tail to
+2.02 V at each reset, and nfets that held latch_p and latch_n at VSSA let them be
+pulled 0.23 V below VSSA at each strobe, so those two nfets were removed
+(doc/notes/comparator-dynamic-device-voltage.rst).
 
-Each CLK edge moves the drains and the tail of MLP and MLN, and their gate charge
-lands on the preamplifier outputs. A cut-off output sits at VDDA, so at each reset it
-was lifted up to 0.28 V above VDDA at tt and 0.38 V at ff, more than the 1.98 V that
-its devices are held to. MKP and MKN, nfets of half the latch pair's width with drain
-and source on CLK and gate on amp_p and amp_n, take the opposite charge at each edge.
+The input pair stays off while the preamplifier outputs are within one pfet
+threshold of VDDA. The latch therefore fires by itself once the outputs have fallen
+by about 1 V, when the preamplifier gain is 18 to 29, and needs no delayed clock.
+The latch devices are 0.3 um long: at 0.15 um the threshold was lower, the latch
+fired after a fall of 0.39 V at ff and 85 C, and the noise was 0.45 mV there
+(doc/notes/comparator-latch-threshold-noise.rst).
+
+Each latch output drives one inverter, and each inverter drives one input of the
+NAND SR latch and the gate of MSP or MSN. The inverter keeps the NAND gates'
+state-dependent input capacitance off the latch nodes
+(doc/notes/comparator-output-hysteresis.rst). Every pfet of the static gates is
+0.25 um long to limit leakage in power-down (doc/notes/comparator-pmos-leakage.rst).
 A 2 by 2 um MIM capacitor to VSSA on each internal node of the NAND stacks (nand_p,
-nand_n) keeps a falling gate from pulling the floating node 0.2 V below VSSA while
-the output sits at VDDA. Both changes are described in
-doc/notes/device-voltage-mend.rst.
+nand_n) keeps a falling gate from pulling the floating node below VSSA
+(doc/notes/device-voltage-mend.rst).
+
+Energy and noise
+----------------
+
+The design follows from two short estimates.
+
+Each decision precharges both outputs, of capacitance C, from their lowest point
+back to VDDA. With the outputs falling by ΔV before the tail opens, the preamplifier
+draws Q = 2 C ΔV from VDDA, and E = Q VDDA. With C = 29 fF and ΔV = 1.45 V (1.0 V
+until the latch fires at tt, the rest until the tail has stopped) this is 85 fC and
+150 fJ. The latch, the clock inverter, the output inverters and the SR latch add
+about 100 fC, of which the SR latch takes 31 fC only when the decision changes. At
+10 strobes per conversion and 1 MS/s this is about 1.8 uA, or 3.3 uW, against
+36.7 uW for the 20.4 uA static preamplifier it replaces. A transient of the cell at
+tt drew 190 fC from VDDA in a strobe of a small input whose decision changed, of
+which MPP and MPN took 93 fC.
+
+The differential output after an integration time T is ΔV_d = g_m V_in T / C, where
+g_m is that of one device. The drain current noise of both devices, 4kTγ g_m each,
+integrated over T, gives a differential variance 4kTγ g_m T / C². Referred to the
+input, σ² = 4kTγ / (g_m T). A constant tail current I sets T = C ΔV / (I/2), so
+g_m T = (g_m/I_D) C ΔV and
+
+σ² = 4kTγ / ((g_m/I_D) C ΔV).
+
+With g_m/I_D = 23 /V in weak inversion, C = 29 fF, ΔV = 1.0 V and γ = 0.7 this is
+0.13 mV at 27 C. It does not depend on the tail current, and it costs energy only
+through C ΔV, the same product that sets the charge. The kT/C noise that the
+precharge leaves on each output, referred by the integration gain G = (g_m/I_D) ΔV
+(23 at tt), adds sqrt(2kT/C)/G = 0.02 mV. The latch's own noise, about 1.1 mV at its
+gates, divided by G adds 0.05 mV. The row allows 0.6 mV, so C needs no more than
+the parasitic capacitance of the outputs. The 8 fF of CAP and CAN were added for the
+device voltages and cost about 0.3 uW in the converter.
 
 Power-down
 ----------
 
-PD pulls the bias gate to VSSA, so the tail current stops and the resistors pull the
-preamplifier outputs to VDDA. With CLK low the latch draws no current, and the SR
-latch keeps its last decision. The IBIAS source of the testbench is off in sleep,
-and the pin then sees only its 10 Mohm.
+PD pulls the bias gate to VSSA, so the tail current stops. With CLK low MPP and MPN
+hold the outputs at VDDA, MSW is open, ML0 is off, MR1 and MR2 hold set and reset
+at VSSA, and the SR latch keeps its last decision. The IBIAS source of the testbench
+is off in sleep, and the pin then sees only its 10 Mohm.
 
 Ports
 -----
@@ -63,7 +114,7 @@ VDDA   supply    1.62 to 1.98 V
 VSSA   supply    ground
 IBIAS  input     5 uA into a diode-connected nfet
 PD     input     VDDA-level, high for power-down
-CLK    input     0 to VCCD, high to evaluate, low to reset the latch
+CLK    input     0 to VCCD, high to evaluate, low to reset
 INP    input     array top plate, positive side
 INN    input     array top plate, negative side
 OUTP   output    high when INP was above INN at the last rising edge of CLK
@@ -78,109 +129,191 @@ Instance          Device         W/L (um)       Function
 ================= ============== ============== =====================================
 MB                nfet_01v8      2/2            bias diode on IBIAS
 MPD               nfet_01v8      1/0.5          holds the bias gate low in power-down
-MT1 to MT4        nfet_01v8      2/2            preamplifier tail, 20 uA
-MINP, MINN        nfet_01v8_lvt  28/0.35, nf=4  preamplifier input pair
-RLN, RLP          res_high_po    0.35 x 60      preamplifier loads
-CF                cap_mim_m3_1   2 x 2          bandwidth across the outputs
-ML0               nfet_01v8      2/0.15         latch tail
-MLP, MLN          nfet_01v8      4/0.15         latch input pair
-MKP, MKN          nfet_01v8      2/0.15         kickback cancellation, d, s on CLK
-MXN1, MXN2        nfet_01v8      1/0.15         cross-coupled pair
-MXP1, MXP2        pfet_01v8      1/0.15         cross-coupled pair
-MR1 to MR4        pfet_01v8      0.5/0.15       precharge
-MI1, 3, 5, 7      pfet_01v8      0.84/0.25      output inverters
-MI2, 4, 6, 8      nfet_01v8      0.42/0.15      output inverters
+MT1 to MT4        nfet_01v8      2/2            preamplifier tail mirror, 20 uA
+MSW               nfet_01v8      4/0.15         tail switch, on while CLK is high
+MSP, MSN          nfet_01v8      4/0.15         open the tail once the latch decides
+MINP, MINN        nfet_01v8_lvt  28/0.5, nf=4   preamplifier input pair
+MPP, MPN          pfet_01v8      0.5/0.15       precharge the preamplifier outputs
+MCP               pfet_01v8      1/0.25         clock inverter
+MCN               nfet_01v8      0.5/0.15       clock inverter
+ML0               pfet_01v8      2/0.15         latch tail
+MLP, MLN          pfet_01v8      2/0.3          latch input pair
+MXP1, MXP2        pfet_01v8      1/0.3          cross-coupled pair
+MXN1, MXN2        nfet_01v8      0.5/0.3        cross-coupled pair
+MR1, MR2          nfet_01v8      0.42/0.15      reset of set and reset to VSSA
+MI1, MI3          pfet_01v8      0.84/0.25      output inverters
+MI2, MI4          nfet_01v8      0.42/0.15      output inverters
 MS1, 2, 5, 6      pfet_01v8      0.84/0.25      SR latch
 MS3, 4, 7, 8      nfet_01v8      0.84/0.15      SR latch
+CAP, CAN          cap_mim_m3_1   2 x 2          on the preamplifier outputs, to VSSA
+CLT               cap_mim_m3_1   4 x 4          on the latch tail, to VSSA
 CNP, CNN          cap_mim_m3_1   2 x 2          on the NAND stack nodes
 ================= ============== ============== =====================================
 
 Results
 -------
 
-All figures are from the schematic. Noise comes from
+All figures are from the schematic, taken on 2026-12-25. Noise comes from
 ``signoff sim signoff/rhinocal.toml comparator_noise --corner C`` (the row's
 temperatures -20 and 85 C, and ``--at temp=27`` at tt). The offset comes from
-``signoff sim signoff/rhinocal.toml comparator_offset --corner tt`` (16 samples,
-seeds 1 to 16). The
-transient figures come from ``benches/blocks/comparator_tran.sp``, run by
-``signoff sim`` through a configuration that includes signoff/rhinocal.limits.toml
-and lists that deck as bench comparator_tran. That bench is not part of sign-off.
+``signoff sim signoff/rhinocal.toml comparator_offset --corner tt --samples 16``
+(seeds 1 to 16), and the offset without mismatch from the same deck with the
+mismatch switch off. The transient figures come from
+``benches/blocks/comparator_tran.sp``, run by ``signoff sim`` through a
+configuration that includes signoff/rhinocal.limits.toml and
+signoff/converter.toml and lists that deck as bench comparator_tran. That bench is
+not part of sign-off.
 
 =========================================== =========== ================================
 Figure                                      Value       Corner
 =========================================== =========== ================================
 Input-referred noise (noise_mv)             0.145 mV    tt, 1.8 V, -20 C
-                                            0.170 mV    tt, 1.8 V, 27 C
-                                            0.200 mV    tt, 1.8 V, 85 C
-                                            0.132 mV    ss, 1.62 V, -20 C
-                                            0.183 mV    ss, 1.62 V, 85 C
-                                            0.162 mV    ff, 1.98 V, -20 C
-                                            0.225 mV    ff, 1.98 V, 85 C
-Preamplifier gain                           9.3 to 12.8 all of the above
-Offset, sigma of 16 samples (offset_mv)     2.52 mV     tt, 1.8 V, 27 C
-Offset, mean of 16 samples                  -1.60 mV    tt, 1.8 V, 27 C
-Offset without mismatch                     -0.003 mV   tt, 1.8 V, 27 C
-Resolve time, 1.15 mV after a decision of   0.61 ns     ss, 1.62 V, -20 C
-the other sign (resolve_ns)                 0.38 ns     tt, 1.8 V, 27 C
-                                            0.28 ns     ff, 1.98 V, 85 C
+                                            0.180 mV    tt, 1.8 V, 27 C
+                                            0.231 mV    tt, 1.8 V, 85 C
+                                            0.137 mV    ss, 1.62 V, -20 C
+                                            0.217 mV    ss, 1.62 V, 85 C
+                                            0.154 mV    ff, 1.98 V, -20 C
+                                            0.246 mV    ff, 1.98 V, 85 C
+Preamplifier gain when the latch fires      17.8 to     all of the above
+                                            29.0
+Offset, sigma of 16 samples (offset_mv)     2.48 mV     tt, 1.8 V, 27 C
+Offset, mean of 16 samples                  -0.35 mV    tt, 1.8 V, 27 C
+Offset without mismatch                     0.034 mV    tt, 1.8 V, 27 C
+Resolve time, 1.15 mV after a decision of   7.74 ns     ss, 1.62 V, -20 C
+the other sign (resolve_ns)                 6.49 ns     tt, 1.8 V, 27 C
+                                            5.58 ns     ff, 1.98 V, 85 C
 Wrong decisions in 17 strobes (errors)      0           tt, ss, ff
-VDDA current while strobing at 16 MHz       20.4 uA     tt, 1.8 V, 27 C
-Power with the 5 uA bias (power_uw)         45.8 uW     tt, 1.8 V, 27 C
-Power-down current, PD high, CLK low        2.9 nA      ff, 1.98 V, 85 C
+VDDA current while strobing at 16 MHz       2.92 uA     tt, 1.8 V, 27 C
+                                            2.95 uA     ss, 1.62 V, -20 C
+                                            3.00 uA     ff, 1.98 V, 85 C
+Power-down current, PD high, CLK low        3.2 nA      ff, 1.98 V, 85 C
 (pd_current_ua)
 =========================================== =========== ================================
 
-These figures were taken on 2026-12-25 with MKP, MKN, CNP and CNN in place. The
-extra cases below were run before those devices were added and were not repeated.
-The transient bench was also run at ss and 85 C, at ff and -20 C, and at ff with
-VDDA and VCCD at 1.62 V. It made no wrong decision, resolved within 0.71 ns and drew
-under 3 nA in power-down in each case. With 0.1 mV instead of 1.15 mV at the input it
-still made no wrong decision at ss and ff. A copy of the deck whose inputs start
-moving 5 ns after each falling edge with a 2 ns time constant, the DAC settling
-allowed in the low half cycle, also made no wrong decision at tt, ss and ff.
+The resolve time is counted from CLK at half swing. It includes the integration of
+the preamplifier, 3.6 ns at tt and 4.6 ns at ss and -20 C (the window of the noise
+bench), and stays within the 10 ns that the bit cycle allows. The supply current of
+the transient bench counts a change of the SR latch at every strobe.
+
+The converter's benches ran on 2026-12-25 with this schematic, the extracted array
+and every other cell from its schematic (``signoff sim signoff/rhinocal.toml BENCH
+--corner C``).
+
+=============================== ====== ========================== ===============
+Row (figure)                    Corner Value                      Limit
+=============================== ====== ========================== ===============
+power (ramp.power_uw)           tt     44.68 uW                   225 uW
+function_tt (fit_error_lsb)     tt     0.481 LSB                  1 LSB
+function_corners                ss     0.481 LSB                  1 LSB
+                                ff     0.600 LSB
+wake (wake_us)                  tt     1.198 us, settled code 643 2 us
+powerdown_current (sleep)       ff     0.0029 uA                  2 uA
+settle_residue                  tt     0.0047 LSB                 0.25 LSB
+                                ss     0.0044 LSB
+device_voltage_core (settle)    tt     1.928 V                    1.98 V
+                                ss     1.762 V
+                                ff     2.124 V (pending)
+sampling_droop                  tt     0.0021 LSB                 0.25 LSB
+                                ss     0.0017 LSB
+sampling_hd3                    tt     -74.16 dBc                 -68 dBc
+                                ss     -79.97 dBc
+device_voltage (sampling)       tt     1.935 V                    1.98 V
+                                ss     1.808 V
+                                ff     2.122 V (pending)
+dnl (model, 4 samples)          tt     0.082 LSB                  0.5 LSB
+                                ss     0.077 LSB
+                                ff     0.103 LSB
+sndr (model, worst of 4)        tt     60.21 dB                   56 dB (58 dB
+                                ss     60.44 dB                   stretch)
+                                ff     60.06 dB
+=============================== ====== ========================== ===============
+
+The comparator no longer sets either device-voltage figure at tt or ss. At tt the
+largest pairs are a dac_driver device in the settle bench and cm_switch M11 in the
+sampling bench. At ss the sampling figure is set by cm_switch M1 against the
+undershoot of CM_EN, driven by a kit buffer, at its rising edge (-0.188 V); the same
+bench with the former comparator read -0.138 V at that edge and 1.792 V in all. At
+ff, where both rows stand in signoff/pending, the preamplifier outputs rise 0.142 V
+above VDDA as the pair turns on at each strobe and set the sampling figure, against
+0.153 V after each reset with the former preamplifier.
 
 Noise estimate
 --------------
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so
-noise_mv is an estimate from .noise in two parts that add in power. Both are
-simulated at the corner and temperature of the run.
+noise_mv is an estimate from .noise. The preamplifier changes state in every
+decision and has no single operating point, so ``benches/comparator_noise.sp``
+measures its integration window in a transient strobe and takes .noise at points
+frozen inside that window, all at the corner and temperature of the run. Three terms
+add in power.
 
-The first is the total noise at the preamplifier outputs from 1 kHz to 10 GHz,
-divided by the gain at 1 kHz, with CLK low so that the latch loads the preamplifier
-as it does just before the strobe. The reasons for holding CLK low are in
-doc/notes/comparator-noise-bias-point.rst.
+The window T runs from the preamplifier common mode falling 20 mV below VDDA until
+the common mode of latch_p and latch_n has risen by 0.45 V from its level at the
+strobe (about 0.55 V), where the latch takes over. The outputs have then fallen by
+ΔV.
 
-The second is the noise of the latch while its input pair integrates. A transient
-strobe measures the integration window T, from CLK at half swing until the common
-mode of the integration nodes (latch_p, latch_n) has fallen by 0.45 V, about one
-threshold, where the cross-coupled nfets turn on. The latch is then frozen halfway
-through that fall: CLK high, the integration nodes held at VDDA - 0.225 V and the
-latch outputs at VDDA, each through 10 ohm that makes no noise. .noise gives the
-spectra of the latch's own devices at the integration nodes, and their sum is
-referred to the latch gates by the gain from the preamplifier outputs at 1 kHz.
-Averaging over the window weights that spectrum by sinc²(πfT). The weighted
-spectrum is integrated from 1 kHz to 1 THz and divided by the preamplifier gain.
-Noise added during regeneration, after the window, is left out.
+The preamplifier term is taken with CLK high, the outputs held at VDDA - ΔV/2 and
+the latch outputs at VSSA, each through 10 ohm that makes no noise, so the tail
+carries its integrating current. The input-referred spectrum from .noise is
+weighted by sinc²(πfT), which is the average of the pair's current over the window,
+and integrated from 1 kHz to 1 THz.
 
-================== ========== ============ ============ ========== ==========
-Corner             Window     Latch, at    Preamplifier Latch, at  noise_mv
-                   (ps)       its gates    (mV)         the input  (mV)
-                              (mV)                      (mV)
-================== ========== ============ ============ ========== ==========
-tt, 1.8 V, -20 C   45.2       0.577        0.137        0.048      0.145
-tt, 1.8 V, 27 C    46.6       0.642        0.160        0.057      0.170
-tt, 1.8 V, 85 C    47.9       0.721        0.187        0.071      0.200
-ss, 1.62 V, -20 C  94.7       0.543        0.125        0.043      0.132
-ss, 1.62 V, 85 C   96.7       0.695        0.171        0.064      0.183
-ff, 1.98 V, -20 C  24.3       0.639        0.151        0.057      0.162
-ff, 1.98 V, 85 C   27.1       0.791        0.208        0.085      0.225
-================== ========== ============ ============ ========== ==========
+The reset term is the kT/C that the precharge leaves on each output, divided by the
+integration gain G = g_m T / C. C is the tail current of the frozen point times T
+over 2ΔV, and kT comes from the .noise of a 1 kohm resistor at the run's
+temperature.
 
-A shorter window passes a wider band, so the latch term grows if the window is
-taken to end earlier. At three times its value it would still leave the worst
-figure at 0.33 mV.
+The latch term is taken with the outputs held at VDDA - ΔV and latch_p and latch_n
+0.225 V above their level at the strobe. The spectra of the latch's own devices are
+referred to its gates by the gain from the preamplifier outputs at 1 kHz, weighted
+by sinc² of the latch's own window (latch_p and latch_n rising by 0.045 to 0.45 V),
+integrated and divided by G. Noise added during regeneration is left out.
+
+================== ======== ======== ====== ======== ======== ======== ========
+Corner             T (ns)   ΔV (V)   G      Preamp.  Reset    Latch    noise_mv
+                                            (mV)     (mV)     (mV)     (mV)
+================== ======== ======== ====== ======== ======== ======== ========
+tt, 1.8 V, -20 C   3.94     1.11     28.4   0.140    0.017    0.034    0.145
+tt, 1.8 V, 27 C    3.60     1.02     23.5   0.173    0.023    0.046    0.180
+tt, 1.8 V, 85 C    3.18     0.91     18.3   0.218    0.032    0.067    0.231
+ss, 1.62 V, -20 C  4.62     1.13     29.0   0.132    0.016    0.031    0.137
+ss, 1.62 V, 85 C   3.75     0.93     18.8   0.206    0.029    0.063    0.217
+ff, 1.98 V, -20 C  3.38     1.09     27.8   0.148    0.019    0.036    0.154
+ff, 1.98 V, 85 C   2.72     0.88     17.8   0.232    0.035    0.072    0.246
+================== ======== ======== ====== ======== ======== ======== ========
+
+The bench also prints the frozen tail current (16.2 to 17.0 uA), g_m (164 to 216 uS)
+and C (26.2 to 33.0 fF).
+
+Transient comparison
+~~~~~~~~~~~~~~~~~~~~
+
+``benches/blocks/comparator_noise_tran.sp`` puts the preamplifier's noise back
+into a transient as a white voltage in series with INP. Its density is the white
+floor of the input-referred spectrum of the frozen preamplifier, 14.9 nV/√Hz at
+100 MHz (tt, 1.8 V, 27 C), held in 20 ps steps of a trrandom source. The
+differential input steps through nine levels from -0.4 to +0.4 mV, 30 strobes at
+16 MHz each, and ``rhinocal/noise_fit.py`` fits the offset and the rms
+noise of a comparator with Gaussian noise to the 270 decisions by maximum
+likelihood. The deck runs through ``signoff sim`` with a configuration that lists it
+and ``python3 -m rhinocal.noise_fit $SIGNOFF_DIR`` as its post, in about 11 minutes.
+The reset and latch terms are not in this run, so it is compared with the
+preamplifier term alone.
+
+================================= ============ ==========================
+Method (tt, 1.8 V, 27 C)          Noise (mV)   Offset without mismatch
+================================= ============ ==========================
+.noise, preamplifier term         0.173
+Transient, 270 strobes            0.158        0.006 mV
+================================= ============ ==========================
+
+The transient gives 9% less than the .noise term. The estimate holds the pair at one
+frozen point for the whole window, while in the transient the pair's current starts
+from zero as the tail discharges, so the estimate errs on the high side here. The
+comparison rests on one draw of the noise: trrandom repeated the same draws when
+``set rndseed`` was changed and when an ``.option seed`` followed the header's,
+giving the same 270 decisions in three runs, so the statistical spread of the
+transient figure was not measured. The row's figure stays the .noise estimate.
 
 Offset
 ------
@@ -188,28 +321,32 @@ Offset
 The offset is not trimmed. ``benches/comparator_offset.sp`` finds it for one
 mismatch sample of the kit's models by bisection. Each trial is a transient from
 the operating point with the differential input held at the trial value through
-100 ohm and 10.6 pF on each side, and one strobe. OUTP after the strobe decides
+100 ohm and 10.6 pF on each side, and one strobe at 5 ns. OUTP at 20 ns decides
 which half of the bracket is kept. The search first checks both ends at plus and
 minus 50 mV and ends after 14 halvings with a bracket of 6.1 uV. The deck writes
 each trial to ``offset_trials.txt``, and ``rhinocal/offset.py`` prints offset_mv,
 the middle of the tightest bracket (the input INP - INN at which the decision turns
 high). It fails when the decisions do not follow the input, when the offset lies
-outside the range or when the bracket is wider than 20 uV. The 16 samples take
-about 1.6 CPU-minutes. A copy of the deck that starts the SR latch in the other
-state gave the same offsets for the first four samples.
+outside the range or when the bracket is wider than 20 uV.
 
 The row comparator_offset holds the sigma over 16 fixed-seed samples at tt to 3 mV,
 so that the 18 mV of calibration headroom is 6 sigma. The samples lie between
--7.05 and +3.90 mV.
+-3.66 and +5.41 mV. The input pair sets them: with every latch device of twice the
+area the samples moved by less than 0.5 mV, and with the pair at 28/0.35 um they
+grew by the ratio of the square roots of the areas, to a sigma of 3.04 mV
+(doc/notes/comparator-offset-pair-length.rst).
 
 Integration
 -----------
 
-- CLK presents 16.5 fF with CLK low and 9.3 fF with CLK high (an .ac at 10 MHz, tt),
-  against 4.4 fF before MKP and MKN were added. The testbenches and adc_core drive it
-  with a sky130_fd_sc_hd__clkbuf_4 on VCCD.
+- CLK drives the gates of MPP, MPN, MSW, MCP and MCN. The testbenches and adc_core
+  drive it with a sky130_fd_sc_hd__clkbuf_4 on VCCD. Its capacitance was not
+  measured again for this version.
 - Each output is loaded with 5 fF in the testbenches.
-- After IBIAS and PD are released, the preamplifier outputs settle within 2 mV of
-  their common mode in 0.29 us at ss and -20 C, with the 1 pF of the bias source.
-- The preamplifier time constant of 2.0 ns adds to the settling of the DAC in the
-  low half of the clock.
+- The preamplifier has no static operating point to settle after IBIAS and PD are
+  released, only the bias gate with the 1 pF of the bias source. The wake bench at tt
+  gave the same 1.198 us as with the former preamplifier.
+- Each strobe moves the drains of the input pair by more than 1 V, and part of that
+  reaches the top plates through the pair's gate capacitance. The outputs return to
+  VDDA in the low half. The settle and sampling benches show residues of 0.005 LSB
+  and less at tt and ss.

@@ -2,8 +2,10 @@ comparator noise from seeded transient strobes
 * Devices are silent in transient, so the preamplifier's noise is put back as a
 * white voltage in series with INP. Its density is the white floor of the input-
 * referred spectrum that benches/comparator_noise.sp takes at the frozen preamplifier
-* (14.9 nV/rtHz at 100 MHz, tt, 1.8 V, 27 C), held in 20 ps steps of a seeded
-* trrandom. The differential input steps through nine levels, 30 strobes each, and
+* (14.9 nV/rtHz at 100 MHz, tt, 1.8 V, 27 C), held in 20 ps steps of a trrandom
+* source. trrandom repeats the same draws from run to run: neither set rndseed in
+* .control nor an .option seed after the header's changed them. The differential
+* input steps through nine levels, 30 strobes each, and
 * rhinocal.noise_fit finds the offset and rms noise that best explain the decisions.
 * The reset and latch terms of the .noise estimate are not in this run.
 
@@ -64,7 +66,6 @@ xdut vdda 0 ibias pd clk inp inn outp outn comparator
 
 .control
 set num_threads=1
-set rndseed=7
 save v(outp) v(diff)
 let stop_time = 62.5e-9 * (9 * strobe_count + 1) + 40e-9
 tran 20p $&stop_time

@@ -22,3 +22,8 @@ inverters 21 fC and the SR latch, which changed state at every strobe of that be
 
 The outputs keep falling by about 0.35 V after the tail opens, because the pair
 still charges its own source node, so the stop saves less than the ideal.
+
+``signoff sim signoff/rhinocal.toml ramp --corner tt`` (schematic cells, extracted
+array) gave power_uw 44.25 with the first sizes (pair 28/0.35 um, latch devices
+0.15 um long), 44.39 after the changes for offset and noise, and 44.68 with the
+capacitors added for device voltages, against 77.4 with the static preamplifier.
