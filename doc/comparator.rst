@@ -207,7 +207,11 @@ function_tt (fit_error_lsb)     tt     0.481 LSB                  1 LSB
 function_corners                ss     0.481 LSB                  1 LSB
                                 ff     0.600 LSB
 wake (wake_us)                  tt     1.198 us, settled code 643 2 us
-powerdown_current (sleep)       ff     0.0029 uA                  2 uA
+                                ss     1.198 us, settled code 643
+                                ff     1.198 us, settled code 643
+powerdown_current (sleep, 85 C) tt     0.0012 uA                  2 uA
+                                ss     0.0009 uA
+                                ff     0.0029 uA
 settle_residue                  tt     0.0047 LSB                 0.25 LSB
                                 ss     0.0044 LSB
 device_voltage_core (settle)    tt     1.928 V                    1.98 V
@@ -345,7 +349,7 @@ Integration
 - Each output is loaded with 5 fF in the testbenches.
 - The preamplifier has no static operating point to settle after IBIAS and PD are
   released, only the bias gate with the 1 pF of the bias source. The wake bench at tt
-  gave the same 1.198 us as with the former preamplifier.
+  gave the same 1.198 us as with the former preamplifier, and so did ss and ff.
 - Each strobe moves the drains of the input pair by more than 1 V, and part of that
   reaches the top plates through the pair's gate capacitance. The outputs return to
   VDDA in the low half. The settle and sampling benches show residues of 0.005 LSB
