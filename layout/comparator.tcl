@@ -151,7 +151,7 @@ set edge 12.0
 set vssa 0.0
 set vdda 13.9
 set clk_y 9.08
-set clkn_y 7.15
+set clkn_y 5.5
 set amp_n_y -2.2
 set amp_p_y -3.0
 set floor -14.3
@@ -207,11 +207,12 @@ proc half {s} {
     vwire metal2 $stub 8.45 9.9 0.14
     gate_wire [expr {$s * 2.0}] MXN$side MXP$side
 
-    # discharge gates, with a stub up to the clk_n line
+    # discharge gates, down to the clk_n line under the row
     gate_bar [list MR$side MRI$side]
     set x [expr {$s * 4.0}]
-    rect metal1 [expr {$x - 0.13}] $dev(MR$side,gate) [expr {$x + 0.13}] $clkn_y
-    stack $x $clkn_y
+    via1 $x [expr {$dev(MR$side,gate) + 0.1}]
+    vwire metal2 $x $clkn_y [expr {$dev(MR$side,gate) + 0.1}] 0.14
+    via2 $x $clkn_y
 
     # precharge of the preamplifier output
     set x [strip MPA$side inner]
@@ -265,15 +266,15 @@ proc half {s} {
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 2 l 2]
     box values 0 0 0 0
     if {$s < 0} {
-        getcell $cell h child 0 0 parent [expr {$s * 8.9}]um 3.5um
+        getcell $cell h child 0 0 parent [expr {$s * 8.9}]um 2.6um
     } else {
-        getcell $cell child 0 0 parent [expr {$s * 8.9}]um 3.5um
+        getcell $cell child 0 0 parent [expr {$s * 8.9}]um 2.6um
     }
     identify CN$side
-    rect metal4 [expr {$x - 0.25}] 4.0 [expr {$x + 0.25}] 6.57
+    rect metal4 [expr {$x - 0.25}] 3.1 [expr {$x + 0.25}] 6.57
     set x [strip MSN2$side outer]
-    hwire metal1 3.5 $x [expr {$s * 10.4}] 0.26
-    stack [expr {$s * 10.4}] 3.5
+    hwire metal1 2.6 $x [expr {$s * 10.4}] 0.26
+    stack [expr {$s * 10.4}] 2.6
 
     return $out
 }
@@ -300,7 +301,7 @@ set p [strip MCP outer]
 via1 $n [middle MCN]
 via1 $p [middle MCP]
 set clk_n [expr {($n + $p) / 2}]
-vwire metal2 $clk_n [middle MCN] [middle MCP] 0.19
+vwire metal2 $clk_n $clkn_y [middle MCP] 0.19
 
 # clk_n: discharge gates on both sides and the tail gates
 via2 $clk_n $clkn_y
@@ -310,24 +311,38 @@ via1 0 $dev(ML0p,gate)
 vwire metal2 0 $clkn_y $dev(ML0p,gate) 0.14
 via2 0 $clkn_y
 
-# CLK: precharge gates, the clock inverter, and down to the preamplifier
+# CLK: precharge gates, the clock inverter, and down to the preamplifier; the line
+# runs as far on the set side, so that it passes both inverter inputs alike
 hwire metal1 $clk_y 10.2 9.6 0.26
 stack 9.6 $clk_y
-hwire metal3 $clk_y -3.4 11.7 0.3
+hwire metal3 $clk_y -5.8 11.7 0.3
 stack 11.7 $clk_y
 vwire metal2 11.7 -8.95 $clk_y 0.14
 
-# cross-coupling of the latch outputs into the opposite gates
+# cross-coupling of the latch outputs into the opposite gates: each line runs low on
+# its own side and high on the other, so that the two see the clock lines alike, and
+# they cross at the axis through metal4 and metal1
 set set [strip MXPp outer]
 set reset [strip MXPn outer]
-hwire metal1 7.8 2.0 1.4 0.26
-stack 1.4 7.8
-via2 $set 7.8
-hwire metal3 7.8 $set 1.4 0.3
-hwire metal1 8.45 -2.0 -1.4 0.26
-stack -1.4 8.45
-via2 $reset 8.45
-hwire metal3 8.45 $reset -1.4 0.3
+set low 7.1
+set high 7.9
+foreach x [list $set $reset] {
+    via2 $x $low
+    hwire metal3 $low $x [expr {$x < 0 ? -0.6 : 0.6}] 0.3
+}
+foreach x {-1.4 1.4} {
+    stack $x $high
+    hwire metal1 $high $x [expr {$x < 0 ? -2.0 : 2.0}] 0.26
+    hwire metal3 $high $x [expr {$x < 0 ? -0.6 : 0.6}] 0.3
+}
+via3 -0.6 $low
+rect metal4 -0.8 [expr {$low - 0.2}] -0.4 [expr {$high + 0.2}]
+rect metal4 -0.8 [expr {$high - 0.2}] 0.8 [expr {$high + 0.2}]
+via3 0.6 $high
+stack 0.6 $low
+rect metal1 0.47 $low 0.73 $high
+hwire metal1 $high 0.6 -0.6 0.26
+stack -0.6 $high
 
 # SR latch cross-coupling over the top
 via2 $outp 14.8
@@ -340,47 +355,61 @@ hwire metal3 15.5 $outn -8.1 0.3
 via2 -8.1 15.5
 vwire metal2 -8.1 8.45 15.5 0.14
 
-# preamplifier input pair: A fingers take INP and drive amp_n, B fingers take INN
-# and drive amp_p, in the order D A B B A A B B A D with a shorted dummy at each end
-set order {D A B B A A B B A D}
+# preamplifier input pair: A fingers take INP and drive amp_n, B fingers take INN and
+# drive amp_p. The order D A B B A B A A B D, drains facing outwards, maps each kind onto
+# the other in the mirror about the axis, as the two halves of the latch do.
+set order {D A B B A B A A B D}
 foreach kind $order index {0 1 2 3 4 5 6 7 8 9} {
     set x [expr {($index - 4.5) * $pitch}]
     set name I$index
     device $name $lvt 7 $input_l $x -8.4 [expr {$kind eq "A" ? "top" : "bottom"}]
     set left [expr {$x - $dev($name,strip)}]
     set right [expr {$x + $dev($name,strip)}]
+    set drain [strip $name outer]
+    set source [strip $name inner]
     switch $kind {
-        A {
-            lappend inp $x
-            stack $right $amp_n_y
-            lappend amp_n $right
-        }
-        B {
-            lappend inn $x
-            stack $right $amp_p_y
-            lappend amp_p $right
-        }
+        A {lappend inp $x}
+        B {lappend inn $x}
         D {
             rect metal1 [expr {$left - 0.115}] [expr {$dev($name,gate) - 0.115}] [expr {$right + 0.115}] -8.3
-            rect metal1 [expr {$left - 0.115}] -1.4 [expr {$left + 0.115}] $vssa
+            rect metal1 [expr {$drain - 0.115}] -1.4 [expr {$drain + 0.115}] $vssa
+            continue
         }
     }
-    if {$kind ne "D"} {
-        stack $left -6.0
-        lappend tail $left
-    }
+
+    # drains on the upper line on their own side of the axis, the lower one on the other
+    set upper [expr {($kind eq "A") == ($x < 0)}]
+    stack $drain [expr {$upper ? $amp_n_y : $amp_p_y}]
+    stack $source -6.0
+    lappend tail $source
 }
 rect metal1 [expr {[lindex $inp 0] - 0.155}] [expr {$dev(I1,gate) - 0.115}] [expr {[lindex $inp end] + 0.155}] [expr {$dev(I1,gate) + 0.115}]
 rect metal1 [expr {[lindex $inn 0] - 0.155}] [expr {$dev(I2,gate) - 0.115}] [expr {[lindex $inn end] + 0.155}] [expr {$dev(I2,gate) + 0.115}]
-hwire metal3 $amp_n_y [lindex $amp_n 0] [lindex $amp_n end] 0.3
-hwire metal3 $amp_p_y [lindex $amp_p 0] [lindex $amp_p end] 0.3
+hwire metal3 -6.0 -7.0 [lindex $tail end] 0.34
 
-# outputs up from the outer drains of each kind, over to the latch's verticals
-foreach x [list [lindex $amp_n 0] [lindex $amp_p end]] y [list $amp_n_y $amp_p_y] side {-1 1} {
-    vwire metal2 $x $y -0.6 0.14
+# output lines: amp_n upper on the left and lower on the right, amp_p the mirror image,
+# crossing at the axis through metal2 and metal4
+set reach [expr {-[strip I1 outer]}]
+hwire metal3 $amp_n_y -$reach -0.4 0.3
+via2 -0.4 $amp_n_y
+vwire metal2 -0.4 $amp_n_y $amp_p_y 0.14
+hwire metal2 $amp_p_y -0.4 0.4 0.14
+via2 0.4 $amp_p_y
+hwire metal3 $amp_p_y 0.4 [expr {$reach - 1.4}] 0.3
+hwire metal3 $amp_n_y $reach 0.9 0.3
+via3 0.9 $amp_n_y
+rect metal4 -1.1 [expr {$amp_p_y - 0.2}] -0.7 [expr {$amp_n_y + 0.2}]
+rect metal4 -1.1 [expr {$amp_n_y - 0.2}] 1.1 [expr {$amp_n_y + 0.2}]
+via3 -0.9 $amp_p_y
+hwire metal3 $amp_p_y -0.9 [expr {1.4 - $reach}] 0.3
+
+# each output rises from its upper line to the latch
+foreach side {-1 1} {
+    set x [expr {$side * ($pitch * 3.5 - 0.3)}]
+    via2 $x $amp_n_y
+    vwire metal2 $x $amp_n_y -0.6 0.14
     hwire metal2 -0.6 $x [expr {$side * 2.9}] 0.14
 }
-hwire metal3 -6.0 -7.0 [lindex $tail end] 0.3
 
 # tail mirror with the bias diode in its middle, all gates on one bar
 foreach name {MT1 MT2 MB MT3 MT4} x {-6.4 -3.2 0 3.2 6.4} {
