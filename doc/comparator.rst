@@ -213,3 +213,151 @@ Integration
   their common mode in 0.29 us at ss and -20 C, with the 1 pF of the bias source.
 - The preamplifier time constant of 2.0 ns adds to the settling of the DAC in the
   low half of the clock.
+
+Layout
+------
+
+The comparator is drawn by a Magic Tcl script, ``layout/comparator.tcl``. ``make
+comparator`` (``layout/comparator.mk``) runs Magic on it and writes
+``build/comparator/comparator.gds``. Every transistor finger and each MIM capacitor
+is one instance of the kit's device generator (the sky130 procedures that the kit's
+magicrc loads), and the script places them and draws the taps, wiring and labels.
+The cell is 24.7 by 30.1 um.
+
+.. image:: comparator.png
+   :width: 100%
+
+The picture shows the n-well, diffusion and taps, poly, local interconnect, met1 to
+met4 and the MIM layer of ``build/comparator/comparator.gds``, made by
+``$PYTHON_EXE scripts/plot_comparator.py``.
+
+Floorplan
+~~~~~~~~~
+
+The cell is mirrored about a vertical axis. The set side (MLP, MXP1, MXN1, MR1, MR3,
+MPN, MI1, MI2, MS1 to MS4, CNP) lies left of it and the reset side right of it, so
+that each device of one side faces its partner of the other. Three regions are
+stacked:
+
+============================ ================================================================
+Region                       Content
+============================ ================================================================
+preamplifier, p-tap ring     input pair row; below it MPD, the tail mirror MT1, MT2, MB, MT3,
+                             MT4 on one gate bar, and MSW, MSP, MSN in series at the right
+latch nfets, p-tap ring      MXN, MR, MI and MS nfets in one row under the channel, MCN at the
+                             right end, the clk_n line under the row, CNP and CNN below it
+pfets, n-well with n-tap     MXP, MPP, MPN, MI and MS pfets in one row over the channel, MCP at
+ring                         the right end; MLP, MLN and ML0 in a second row above
+============================ ================================================================
+
+The input pair is eight fingers of 7/0.5 um on a pitch of 1.4 um in the order
+A B B A B A A B (A of MINP, B of MINN), between two dummies whose gate, drain and
+source are on VSSA. Both centroids lie on the axis, and the mirror maps every A
+finger onto a B finger with the same surroundings. The drains face outwards and the
+sources inwards. The A gates are contacted on top (INP) and the B gates at the bottom
+(INN). ML0 is drawn as two halves of 1/0.15 um, one on each side of the axis.
+
+Tap rings are on local interconnect, so met1 crosses them freely. The outer side of
+each ring carries a met1 rail (VSSA at the bottom of the preamplifier and under the
+latch nfets, VDDA at the top), and every source on a supply reaches its rail along
+its own met1 strip. The preamplifier's lower rail returns the tail and bias
+currents, and met1 along both sides of its ring joins it to VSSA.
+
+========= ======================================================================
+Layer     Use
+========= ======================================================================
+li        tap rings
+met1      device strips, gate bars, supply rails and ties
+met2      vertical wiring
+met3      horizontal wiring, MIM bottom plates (VSSA)
+met4      MIM top plates, crossings at the axis
+========= ======================================================================
+
+Two pairs of lines cross at the axis so that both sides see the same wiring: the
+preamplifier outputs, each on its own side high over the input row and low on the
+other (through met2 and met4), and the lines that take each latch output to the
+opposite cross-coupled gates, low on their own side and high on the other (through
+met4 and met1). Without them the layout had an offset of 1.19 mV without mismatch
+(doc/notes/comparator-layout-systematic-offset.rst).
+
+Every port is labelled on metal in the top cell:
+
+====== ============ ===========================================
+Port   Label layer  Where
+====== ============ ===========================================
+VDDA   met1         rail at the top of the n-well
+VSSA   met1         rail between the preamplifier and the latch
+IBIAS  met1         gate bar of the tail mirror
+PD     met1         gate of MPD
+CLK    met2         vertical at the right edge
+INP    met1         gate bar above the input row
+INN    met1         gate bar below the input row
+OUTP   met3         line over the top
+OUTN   met3         line over the top
+====== ============ ===========================================
+
+Checks and results
+~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/comparator.toml`` judges the comparator alone: DRC by the
+kit's KLayout deck and Magic's full rules, LVS by Magic and netgen against
+``build/xschem/comparator.spice``, extraction with parasitics ``c``, the planted
+fault, and the rows below on the extracted netlist at the converter's corners. The
+dummies drop out of the match as shorted devices, and netgen adds the fingers of
+each input device and both halves of ML0. The run took 84 s on the clock and 2.6
+CPU-minutes with ``-j 2`` (2026-12-25). DRC, LVS, extraction and the fault passed.
+
+================================ ============= ============= ==================================
+Figure                           Schematic     Layout        Row
+================================ ============= ============= ==================================
+Offset without mismatch          0.028 mV      0.003 mV      comparator_offset_systematic
+Offset, sigma of 16 samples      2.46 mV       2.02 mV       comparator_offset, at most 3 mV
+Offset, mean of 16 samples       -0.37 mV      -1.17 mV
+Offset, range of 16 samples      -3.60 to      -3.69 to
+                                 +5.24 mV      +3.94 mV
+Input-referred noise             see above     not measured  comparator_noise, at most 0.6 mV
+================================ ============= ============= ==================================
+
+The offsets come from ``signoff sim signoff/comparator.toml comparator_offset
+--corner tt`` with ``--samples 0`` and ``--samples 16`` (seeds 1 to 16), with
+``--schematic`` for the schematic, on 2026-12-25, with the input pair at 28/0.5 um
+and the latch devices at 0.3 um long. The layout draws every finger as its own
+device with its own mismatch draw, so a seed gives different samples on the
+schematic and on the layout, and the two spreads agree within what 16 samples can
+tell. The noise row cannot run on the layout yet, because the noise deck names the
+latch's devices (doc/notes/comparator-noise-device-names.rst), and it stands in
+signoff/pending.
+
+The extraction gives each net this wiring capacitance, at nominal for every corner:
+
+================== ========== ================== ==========
+Net                fF         Net                fF
+================== ========== ================== ==========
+amp_p, amp_n       12.3, 12.4 set, reset         5.3, 5.4
+tail               19.9       latch_p, latch_n   2.3, 2.3
+INP, INN           4.5, 4.7   set_buf_n,         6.8, 5.2
+                              reset_buf_n
+CLK                7.05       OUTP, OUTN         6.5, 6.6
+clk_n              5.8        IBIAS              7.2
+================== ========== ================== ==========
+
+set_buf_n runs across the preamplifier to MSP and reset_buf_n only to MSN, which
+sit at the right end.
+
+Planted fault
+~~~~~~~~~~~~~
+
+``tests/faults/comparator_cross_coupling_uncrossed.patch`` joins each cross-coupling
+line to the gate line on its own side of the axis instead of crossing over, so each
+latch output drives the gates of its own cross-coupled pair. It is rebuilt by
+``make comparator``, and LVS finds MXP1, MXP2, MXN1 and MXN2 wired differently.
+
+Use in the converter
+~~~~~~~~~~~~~~~~~~~~
+
+signoff/converter.toml gives the comparator its layout, so every converter bench
+runs on the extracted comparator. The extracted netlist keeps the schematic's ports,
+their order and the inner net names, so probes such as ``v(xcmp.amp_p)`` still
+work, but not the device names. ``spice/adc_core.spice`` has no wire load on a net
+inside the comparator; its 25 fF on the strobe is the wire across the core to the
+cell.

@@ -132,6 +132,11 @@ proc rail {x1 x2 y} {
     rect metal1 [expr {$x1 - 0.06}] [expr {$y - 0.03}] [expr {$x2 + 0.06}] [expr {$y + 0.47}]
 }
 
+proc strap {x y1 y2} {
+    rect mcon $x [expr {$y1 + 0.3}] [expr {$x + 0.17}] [expr {$y2 - 0.3}]
+    rect metal1 [expr {$x - 0.03}] [expr {$y1 - 0.06}] [expr {$x + 0.2}] [expr {$y2 + 0.06}]
+}
+
 file mkdir build/comparator
 drc off
 undo disable
@@ -463,6 +468,10 @@ hwire metal3 -7.65 [expr {[strip MINn outer] + 0.025}] 11.0 0.3
 # rings and rails
 ring psd psc [expr {-$edge - 0.17}] $floor [expr {$edge + 0.17}] [expr {$vssa + 0.17}]
 rail [expr {-$edge - 0.17}] [expr {$edge + 0.17}] $floor
+
+# the lower rail returns the tail and bias currents, so both sides join it to VSSA in metal1
+strap [expr {-$edge - 0.17}] $floor $vssa
+strap $edge $floor $vssa
 ring psd psc [expr {-$edge - 0.17}] $vssa [expr {$edge + 0.17}] 7.92
 ring nsd nsc [expr {-$edge - 0.17}] 8.5 [expr {$edge + 0.17}] [expr {$vdda + 0.17}]
 rect nwell [expr {-$edge - 0.35}] 8.32 [expr {$edge + 0.35}] [expr {$vdda + 0.35}]
