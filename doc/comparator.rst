@@ -310,7 +310,7 @@ CPU-minutes with ``-j 2`` (2026-12-25). DRC, LVS, extraction and the fault passe
 ================================ ============= ============= ==================================
 Figure                           Schematic     Layout        Row
 ================================ ============= ============= ==================================
-Offset without mismatch          0.028 mV      0.003 mV      comparator_offset_systematic
+Offset without mismatch          0.028 mV      0.009 mV      comparator_offset_systematic
 Offset, sigma of 16 samples      2.46 mV       2.02 mV       comparator_offset, at most 3 mV
 Offset, mean of 16 samples       -0.37 mV      -1.17 mV
 Offset, range of 16 samples      -3.60 to      -3.69 to

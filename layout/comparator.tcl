@@ -395,18 +395,18 @@ hwire metal3 -6.0 -7.0 [lindex $tail end] 0.34
 # output lines: amp_n upper on the left and lower on the right, amp_p the mirror image,
 # crossing at the axis through metal2 and metal4
 set reach [expr {-[strip I1 outer]}]
-hwire metal3 $amp_n_y -$reach -0.4 0.3
+hwire metal3 $amp_n_y -$reach -0.4 0.34
 via2 -0.4 $amp_n_y
 vwire metal2 -0.4 $amp_n_y $amp_p_y 0.14
 hwire metal2 $amp_p_y -0.4 0.4 0.14
 via2 0.4 $amp_p_y
-hwire metal3 $amp_p_y 0.4 [expr {$reach - 1.4}] 0.3
-hwire metal3 $amp_n_y $reach 0.9 0.3
+hwire metal3 $amp_p_y 0.4 [expr {$reach - $pitch}] 0.34
+hwire metal3 $amp_n_y $reach 0.9 0.34
 via3 0.9 $amp_n_y
 rect metal4 -1.1 [expr {$amp_p_y - 0.2}] -0.7 [expr {$amp_n_y + 0.2}]
 rect metal4 -1.1 [expr {$amp_n_y - 0.2}] 1.1 [expr {$amp_n_y + 0.2}]
 via3 -0.9 $amp_p_y
-hwire metal3 $amp_p_y -0.9 [expr {1.4 - $reach}] 0.3
+hwire metal3 $amp_p_y -0.9 [expr {$pitch - $reach}] 0.34
 
 # each output rises from its upper line to the latch
 foreach side {-1 1} {

@@ -23,4 +23,4 @@ line. A rising strobe lifts reset through 0.84 fF and the falling clk_n pulls se
 down through 0.84 fF, and both favour reset. The clk_n line now runs under the nfet
 row, away from the channel, which gave 0.24 mV. The cross lines now run low on their
 own side and high on the other, crossing at the axis through met4 and met1, so that
-both see CLK alike. The offset without mismatch is now 0.003 mV.
+both see CLK alike. The offset without mismatch is now 0.009 mV.
