@@ -304,7 +304,7 @@ kit's KLayout deck and Magic's full rules, LVS by Magic and netgen against
 ``build/xschem/comparator.spice``, extraction with parasitics ``c``, the planted
 fault, and the rows below on the extracted netlist at the converter's corners. The
 dummies drop out of the match as shorted devices, and netgen adds the fingers of
-each input device and both halves of ML0. The run took 84 s on the clock and 2.6
+each input device and both halves of ML0. The run took 83 s on the clock and 2.5
 CPU-minutes with ``-j 2`` (2026-12-25). DRC, LVS, extraction and the fault passed.
 
 ================================ ============= ============= ==================================
@@ -312,9 +312,9 @@ Figure                           Schematic     Layout        Row
 ================================ ============= ============= ==================================
 Offset without mismatch          0.028 mV      0.009 mV      comparator_offset_systematic
 Offset, sigma of 16 samples      2.46 mV       2.02 mV       comparator_offset, at most 3 mV
-Offset, mean of 16 samples       -0.37 mV      -1.17 mV
-Offset, range of 16 samples      -3.60 to      -3.69 to
-                                 +5.24 mV      +3.94 mV
+Offset, mean of 16 samples       -0.37 mV      -1.16 mV
+Offset, range of 16 samples      -3.60 to      -3.68 to
+                                 +5.24 mV      +3.95 mV
 Input-referred noise             see above     not measured  comparator_noise, at most 0.6 mV
 ================================ ============= ============= ==================================
 
@@ -361,3 +361,7 @@ their order and the inner net names, so probes such as ``v(xcmp.amp_p)`` still
 work, but not the device names. ``spice/adc_core.spice`` has no wire load on a net
 inside the comparator; its 25 fF on the strobe is the wire across the core to the
 cell.
+
+``signoff sim signoff/rhinocal.toml ramp --corner tt`` with the extracted comparator
+and array gave fit_error_lsb 0.47 and power_uw 45.8 (2026-12-25, 12.8 minutes on one
+core).
