@@ -147,7 +147,7 @@ set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
 set lvt sky130_fd_pr__nfet_01v8_lvt
 
-# sizes that the preamplifier and latch design still moves
+# input pair and latch lengths as in the schematic, and the input finger pitch
 set input_l 0.5
 set latch_l 0.3
 set pitch 1.4
