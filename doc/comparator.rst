@@ -222,7 +222,7 @@ comparator`` (``layout/comparator.mk``) runs Magic on it and writes
 ``build/comparator/comparator.gds``. Every transistor finger and each MIM capacitor
 is one instance of the kit's device generator (the sky130 procedures that the kit's
 magicrc loads), and the script places them and draws the taps, wiring and labels.
-The cell is 24.7 by 30.1 um.
+The cell is 24.7 by 35.7 um.
 
 .. image:: comparator.png
    :width: 100%
@@ -234,16 +234,17 @@ met4 and the MIM layer of ``build/comparator/comparator.gds``, made by
 Floorplan
 ~~~~~~~~~
 
-The cell is mirrored about a vertical axis. The set side (MLP, MXP1, MXN1, MR1, MR3,
-MPN, MI1, MI2, MS1 to MS4, CNP) lies left of it and the reset side right of it, so
+The cell is mirrored about a vertical axis. The set side (MLP, MXP1, MXN1, MR1, MPN,
+CAN, MI1, MI2, MS1 to MS4, CNP) lies left of it and the reset side right of it, so
 that each device of one side faces its partner of the other. Three regions are
-stacked:
+stacked, with CLT over the top:
 
 ============================ ================================================================
 Region                       Content
 ============================ ================================================================
-preamplifier, p-tap ring     input pair row; below it MPD, the tail mirror MT1, MT2, MB, MT3,
-                             MT4 on one gate bar, and MSW, MSP, MSN in series at the right
+preamplifier, p-tap ring     input pair row with CAN and CAP beside it; below it MPD, the tail
+                             mirror MT1, MT2, MB, MT3, MT4 on one gate bar, and MSW, MSP, MSN
+                             in series at the right
 latch nfets, p-tap ring      MXN, MR, MI and MS nfets in one row under the channel, MCN at the
                              right end, the clk_n line under the row, CNP and CNN below it
 pfets, n-well with n-tap     MXP, MPP, MPN, MI and MS pfets in one row over the channel, MCP at
@@ -304,24 +305,24 @@ kit's KLayout deck and Magic's full rules, LVS by Magic and netgen against
 ``build/xschem/comparator.spice``, extraction with parasitics ``c``, the planted
 fault, and the rows below on the extracted netlist at the converter's corners. The
 dummies drop out of the match as shorted devices, and netgen adds the fingers of
-each input device and both halves of ML0. The run took 83 s on the clock and 2.5
-CPU-minutes with ``-j 2`` (2026-12-25). DRC, LVS, extraction and the fault passed.
+each input device and both halves of ML0. The run took 2.6 minutes on the clock and
+2.5 CPU-minutes with ``-j 1`` (2026-12-25). DRC, LVS, extraction and the fault passed.
 
 ================================ ============= ============= ==================================
 Figure                           Schematic     Layout        Row
 ================================ ============= ============= ==================================
-Offset without mismatch          0.028 mV      0.009 mV      comparator_offset_systematic
-Offset, sigma of 16 samples      2.46 mV       2.02 mV       comparator_offset, at most 3 mV
-Offset, mean of 16 samples       -0.37 mV      -1.16 mV
-Offset, range of 16 samples      -3.60 to      -3.68 to
-                                 +5.24 mV      +3.95 mV
+Offset without mismatch          0.034 mV      -0.046 mV     comparator_offset_systematic
+Offset, sigma of 16 samples      2.48 mV       2.23 mV       comparator_offset, at most 3 mV
+Offset, mean of 16 samples       -0.35 mV      0.89 mV
+Offset, range of 16 samples      -3.66 to      -3.88 to
+                                 +5.41 mV      +6.11 mV
 Input-referred noise             see above     not measured  comparator_noise, at most 0.6 mV
 ================================ ============= ============= ==================================
 
 The offsets come from ``signoff sim signoff/comparator.toml comparator_offset
 --corner tt`` with ``--samples 0`` and ``--samples 16`` (seeds 1 to 16), with
-``--schematic`` for the schematic, on 2026-12-25, with the input pair at 28/0.5 um
-and the latch devices at 0.3 um long. The layout draws every finger as its own
+``--schematic`` for the schematic, on 2026-12-25, with the input pair at 28/0.5 um,
+the latch devices at 0.3 um long, MR3 and MR4 removed and CAP, CAN and CLT in place. The layout draws every finger as its own
 device with its own mismatch draw, so a seed gives different samples on the
 schematic and on the layout, and the two spreads agree within what 16 samples can
 tell. The noise row cannot run on the layout yet, because the noise deck names the
@@ -333,12 +334,13 @@ The extraction gives each net this wiring capacitance, at nominal for every corn
 ================== ========== ================== ==========
 Net                fF         Net                fF
 ================== ========== ================== ==========
-amp_p, amp_n       12.3, 12.4 set, reset         5.3, 5.4
-tail               19.9       latch_p, latch_n   2.3, 2.3
-INP, INN           4.5, 4.7   set_buf_n,         6.8, 5.2
+amp_p, amp_n       13.4, 13.5 set, reset         5.2, 5.4
+tail               19.9       latch_p, latch_n   0.9, 0.9
+INP, INN           4.5, 4.7   latch_tail         5.3
+CLK                7.2        set_buf_n,         6.8, 5.3
                               reset_buf_n
-CLK                7.05       OUTP, OUTN         6.5, 6.6
-clk_n              5.8        IBIAS              7.2
+clk_n              5.3        OUTP, OUTN         6.5, 6.7
+IBIAS              7.2
 ================== ========== ================== ==========
 
 set_buf_n runs across the preamplifier to MSP and reset_buf_n only to MSN, which
@@ -363,5 +365,8 @@ inside the comparator; its 25 fF on the strobe is the wire across the core to th
 cell.
 
 ``signoff sim signoff/rhinocal.toml ramp --corner tt`` with the extracted comparator
-and array gave fit_error_lsb 0.47 and power_uw 45.8 (2026-12-25, 12.8 minutes on one
-core).
+and array gave fit_error_lsb 0.50 and power_uw 45.9 (2026-12-25, 16.5 minutes on one
+core). ``wake`` at tt gave wake_us 1.198, and ``sleep`` at ff gave pd_current_ua
+0.0030 at 85 C. The rows of the model bench and comparator_noise of
+signoff/rhinocal.toml run the noise decks on the extracted comparator, and stop at
+the device names as described in doc/notes/comparator-noise-device-names.rst.

@@ -169,7 +169,6 @@ proc half {s} {
     # devices: a row of nfets under the channel, two rows of pfets above it
     device MXN$side $nfet 0.5 $latch_l [expr {$s * 2.0}] 6.2 top
     device MR$side $nfet 0.42 0.15 [expr {$s * 3.4}] 6.2 top
-    device MRI$side $nfet 0.42 0.15 [expr {$s * 4.6}] 6.2 top
     device MIN$side $nfet 0.42 0.15 [expr {$s * 6.0}] 6.2 top
     device MSN1$side $nfet 0.84 0.15 [expr {$s * 7.4}] 6.2 top
     device MSN2$side $nfet 0.84 0.15 [expr {$s * 8.8}] 6.2 top
@@ -181,20 +180,14 @@ proc half {s} {
     device ML$side $pfet 2 $latch_l [expr {$s * 2.0}] 11.0 top
 
     # supplies
-    foreach name [list MXN$side MR$side MRI$side MIN$side] {tie $name inner $vssa}
+    foreach name [list MXN$side MR$side MIN$side] {tie $name inner $vssa}
     tie MSN2$side outer $vssa
     foreach name [list MIP$side MSP2$side] {tie $name inner $vdda}
     foreach name [list MPA$side MSP1$side] {tie $name outer $vdda}
 
-    # integration node: input pfet down to the cross-coupled pfet, across to its discharge nfet
+    # integration node: input pfet down to the cross-coupled pfet
     set x [strip ML$side inner]
     rect metal1 [expr {$x - 0.115}] 10.4 [expr {$x + 0.115}] 11.0
-    set far [strip MRI$side outer]
-    stack $x 12.5
-    hwire metal3 12.5 $x $far 0.3
-    via2 $far 12.5
-    vwire metal2 $far [middle MRI$side] 12.5 0.14
-    via1 $far [middle MRI$side]
 
     # latch output: cross-coupled drains, discharge nfet, then the inverter
     set out [strip MXP$side outer]
@@ -212,9 +205,9 @@ proc half {s} {
     vwire metal2 $stub 8.45 9.9 0.14
     gate_wire [expr {$s * 2.0}] MXN$side MXP$side
 
-    # discharge gates, down to the clk_n line under the row
-    gate_bar [list MR$side MRI$side]
+    # discharge gate, down to the clk_n line under the row
     set x [expr {$s * 4.0}]
+    hwire metal1 $dev(MR$side,gate) $dev(MR$side,x) $x 0.23
     via1 $x [expr {$dev(MR$side,gate) + 0.1}]
     vwire metal2 $x $clkn_y [expr {$dev(MR$side,gate) + 0.1}] 0.14
     via2 $x $clkn_y
@@ -416,6 +409,25 @@ foreach side {-1 1} {
     hwire metal2 -0.6 $x [expr {$side * 2.9}] 0.14
 }
 
+# output capacitors to VSSA, each fed from the end of its upper line, bottom plates
+# to the ring straps
+set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 2 l 2]
+foreach side {-1 1} name {CAN CAP} {
+    box values 0 0 0 0
+    if {$side < 0} {
+        getcell $cell h child 0 0 parent -9.5um -2.5um
+    } else {
+        getcell $cell child 0 0 parent 9.5um -2.5um
+    }
+    identify $name
+    set end [expr {$side * ($reach + 0.7)}]
+    hwire metal3 $amp_n_y [expr {$side * $reach}] $end 0.34
+    via3 $end $amp_n_y
+    hwire metal4 $amp_n_y $end [expr {$side * 8.4}] 0.4
+    hwire metal1 -2.5 [expr {$side * 12.0}] [expr {$side * 10.6}] 0.26
+    stack [expr {$side * 10.6}] -2.5
+}
+
 # tail mirror with the bias diode in its middle, all gates on one bar
 foreach name {MT1 MT2 MB MT3 MT4} x {-6.4 -3.2 0 3.2 6.4} {
     device $name $nfet 2 2 $x -11.6 top
@@ -464,6 +476,19 @@ hwire metal3 -8.95 8.6 11.7 0.3
 via2 11.7 -8.95
 hwire metal3 -8.3 [expr {[strip MINp outer] - 0.025}] 9.8 0.3
 hwire metal3 -7.65 [expr {[strip MINn outer] + 0.025}] 11.0 0.3
+
+# latch tail capacitor over the top: its top plate down to the tail line on the axis,
+# its bottom plate to the VSSA rail on the reset side
+set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 4 l 4]
+box values 0 0 0 0
+getcell $cell child 0 0 parent 0um 19.1um
+identify CLT
+via3 0 11.5
+rect metal4 -0.2 11.5 0.2 17.6
+via2 2.7 19.1
+hwire metal2 19.1 2.7 4.6 0.28
+vwire metal2 4.6 0.25 19.1 0.2
+via1 4.6 0.25
 
 # rings and rails
 ring psd psc [expr {-$edge - 0.17}] $floor [expr {$edge + 0.17}] [expr {$vssa + 0.17}]

@@ -23,4 +23,6 @@ line. A rising strobe lifts reset through 0.84 fF and the falling clk_n pulls se
 down through 0.84 fF, and both favour reset. The clk_n line now runs under the nfet
 row, away from the channel, which gave 0.24 mV. The cross lines now run low on their
 own side and high on the other, crossing at the axis through met4 and met1, so that
-both see CLK alike. The offset without mismatch is now 0.009 mV.
+both see CLK alike. The offset without mismatch was then 0.009 mV. With MR3 and MR4
+removed and the MIM capacitors on amp_p, amp_n and latch_tail added, it is -0.046 mV
+on the layout and 0.034 mV on the schematic.

@@ -2,7 +2,7 @@ comparator: the noise deck on the extracted layout
 ==================================================
 
 ``benches/comparator_noise.sp`` takes the latch term from the noise of the latch's
-own devices, summed by name (``onoise.m.xdut.xml0.msky130_fd_pr__pfet_01v8`` and ten
+own devices, summed by name (``onoise.m.xdut.xml0.msky130_fd_pr__pfet_01v8`` and eight
 more). The extracted netlist keeps the schematic's net names but numbers its
 devices (``X0``, ``X1`` and on), and the layout draws ML0 as two halves and each
 input device as four fingers. On the layout every run of the deck therefore stops
@@ -15,8 +15,11 @@ With the latch frozen, the preamplifier outputs and the latch outputs are held
 through 10 ohm that makes no noise, so nearly all of the output noise at the latch
 drains comes from the latch's own devices. A copy of the deck that takes the latch
 term from the whole output spectrum (``let own = onoise_spectrum^2``) gave the same
-noise_mv as the deck on the schematic to six digits at tt, -20 and 85 C (0.176464
-and 0.275684 mV). On the extracted layout the copy gave 0.134 and 0.207 mV at tt,
-0.129 and 0.199 mV at ss and 0.140 and 0.215 mV at ff, at -20 and 85 C. The copy
-is not part of the project. The row stays in signoff/pending until the deck sums
+noise_mv as the deck on the schematic to six digits at tt, -20 and 85 C (0.144799
+and 0.230553 mV). On the extracted layout the copy gave 0.119 and 0.188 mV at tt,
+0.113 and 0.178 mV at ss and 0.125 and 0.199 mV at ff, at -20 and 85 C. A copy of
+``benches/model/noise.sp`` changed the same way let the model bench run on the
+extracted comparator at tt (``signoff sim signoff/rhinocal.toml model --corner tt``:
+dnl_lsb 0.072 to 0.095, no missing code, sndr_db 60.23 to 60.39 over the four
+samples). The copies are not part of the project. The row stays in signoff/pending until the deck sums
 the latch's noise without naming devices.
