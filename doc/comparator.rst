@@ -321,11 +321,10 @@ Input-referred noise             see above     not measured  comparator_noise, a
 
 The offsets come from ``signoff sim signoff/comparator.toml comparator_offset
 --corner tt`` with ``--samples 0`` and ``--samples 16`` (seeds 1 to 16), with
-``--schematic`` for the schematic, on 2026-12-25, with the input pair at 28/0.5 um,
-the latch devices at 0.3 um long, MR3 and MR4 removed and CAP, CAN and CLT in place. The layout draws every finger as its own
-device with its own mismatch draw, so a seed gives different samples on the
-schematic and on the layout, and the two spreads agree within what 16 samples can
-tell. The noise row cannot run on the layout yet, because the noise deck names the
+``--schematic`` for the schematic, on 2026-12-25, with the device sizes given above.
+The layout draws every finger as its own device with its own mismatch draw, so a
+seed gives different samples on the schematic and on the layout, and the two spreads
+agree within what 16 samples can tell. The noise row cannot run on the layout yet, because the noise deck names the
 latch's devices (doc/notes/comparator-noise-device-names.rst), and it stands in
 signoff/pending.
 
