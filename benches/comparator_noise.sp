@@ -20,8 +20,9 @@ comparator input-referred noise
 *
 * Latch: frozen halfway through its own integration (preamplifier outputs held at
 * VDDA - dv, latch drains 0.225 V above their level at the strobe, latch outputs at
-* VSSA). The spectra of its own devices are referred to its gates by the drain gain,
-* weighted by its window (the drains rising by 0.045 to 0.45 V) and divided by G.
+* VSSA). The total spectrum at its drains, which the latch devices make, is referred
+* to its gates by the drain gain, weighted by its window (the drains rising by 0.045
+* to 0.45 V) and divided by G.
 * Noise added during regeneration is left out.
 
 .param vdd=1.8 vccd=1.8 vcm=0.9
@@ -165,15 +166,9 @@ let drain_gain = abs(v(xdut.latch_p) - v(xdut.latch_n)) / abs(v(xdut.amp_p) - v(
 set drain_gain_text = $&drain_gain
 noise v(xdut.latch_p, xdut.latch_n) vin dec 20 1k 1T 1
 setplot noise4
-let own = onoise.m.xdut.xml0.msky130_fd_pr__pfet_01v8^2
-let own = own + onoise.m.xdut.xmlp.msky130_fd_pr__pfet_01v8^2
-let own = own + onoise.m.xdut.xmln.msky130_fd_pr__pfet_01v8^2
-let own = own + onoise.m.xdut.xmxp1.msky130_fd_pr__pfet_01v8^2
-let own = own + onoise.m.xdut.xmxp2.msky130_fd_pr__pfet_01v8^2
-let own = own + onoise.m.xdut.xmxn1.msky130_fd_pr__nfet_01v8^2
-let own = own + onoise.m.xdut.xmxn2.msky130_fd_pr__nfet_01v8^2
-let own = own + onoise.m.xdut.xmr1.msky130_fd_pr__nfet_01v8^2
-let own = own + onoise.m.xdut.xmr2.msky130_fd_pr__nfet_01v8^2
+* every device noise at the latch drains, so that the sum names no device and reads the
+* extracted netlist too; the preamplifier devices add nothing measurable there
+let own = onoise_spectrum^2
 let f = real(frequency)
 let x = pi * f * $latch_window_text
 let weighted = own * (sin(x) / x)^2 / $drain_gain_text^2
