@@ -40,13 +40,14 @@ xdut vdda 0 ibias pd clk inp inn outp outn comparator
 set num_threads=1
 save v(outp)
 let half = supply / 2
-let low = -50e-3
-let high = 50e-3
+let low = -200e-3
+let high = 200e-3
 let step = 0
 echo "# trial_v decision" > offset_trials.txt
 
-* both ends first, then 14 halvings of the bracket to 6 uV
-while step < 16
+* both ends first, then 16 halvings of the bracket to 6 uV; the ends lie well beyond the
+* 18 mV that the calibration can take, so that the model reads any offset it must judge
+while step < 18
   if step = 0
     let trial = low
   else
