@@ -328,7 +328,10 @@ mismatch sample of the kit's models by bisection. Each trial is a transient from
 the operating point with the differential input held at the trial value through
 100 ohm and 10.6 pF on each side, and one strobe at 5 ns. OUTP at 20 ns decides
 which half of the bracket is kept. The search first checks both ends at plus and
-minus 50 mV and ends after 14 halvings with a bracket of 6.1 uV. The deck writes
+minus 50 mV and ends after 14 halvings with a bracket of 6.1 uV. The model's copy
+(``benches/model/offset.sp``) starts from plus and minus 200 mV and ends after 16
+halvings with the same bracket, so that it also reads offsets beyond the calibration's
+headroom. The deck writes
 each trial to ``offset_trials.txt``, and ``rhinocal/offset.py`` prints offset_mv,
 the middle of the tightest bracket (the input INP - INN at which the decision turns
 high). It fails when the decisions do not follow the input, when the offset lies
@@ -458,7 +461,9 @@ Offset, sigma of 16 samples      2.48 mV       2.23 mV       comparator_offset, 
 Offset, mean of 16 samples       -0.35 mV      0.89 mV
 Offset, range of 16 samples      -3.66 to      -3.88 to
                                  +5.41 mV      +6.11 mV
-Input-referred noise             see above     not measured  comparator_noise, at most 0.6 mV
+Noise, tt, -20/85 C (mV)         see above     0.119/0.188   comparator_noise, at most 0.6 mV
+Noise, ss, -20/85 C (mV)         see above     0.113/0.178
+Noise, ff, -20/85 C (mV)         see above     0.125/0.199
 ================================ ============= ============= ==================================
 
 The offsets come from ``signoff sim signoff/comparator.toml comparator_offset
@@ -466,9 +471,10 @@ The offsets come from ``signoff sim signoff/comparator.toml comparator_offset
 ``--schematic`` for the schematic, on 2026-12-25, with the device sizes given above.
 The layout draws every finger as its own device with its own mismatch draw, so a
 seed gives different samples on the schematic and on the layout, and the two spreads
-agree within what 16 samples can tell. The noise row cannot run on the layout yet, because the noise deck names the
-latch's devices (doc/notes/comparator-noise-device-names.rst), and it stands in
-signoff/pending.
+agree within what 16 samples can tell. The noise figures of the layout come
+from the fresh-clone CI run of commit 12276b3 (``signoff run
+signoff/comparator.toml``, 2026-12-25), whose noise deck sums the latch term over
+every device (doc/notes/comparator-noise-device-names.rst).
 
 The extraction gives each net this wiring capacitance, at nominal for every corner:
 
@@ -498,16 +504,13 @@ latch output drives the gates of its own cross-coupled pair. It is rebuilt by
 Use in the converter
 ~~~~~~~~~~~~~~~~~~~~
 
-signoff/converter.toml gives the comparator its layout, so every converter bench
-runs on the extracted comparator. The extracted netlist keeps the schematic's ports,
-their order and the inner net names, so probes such as ``v(xcmp.amp_p)`` still
-work, but not the device names. ``spice/adc_core.spice`` has no wire load on a net
-inside the comparator; its 25 fF on the strobe is the wire across the core to the
-cell.
-
-``signoff sim signoff/rhinocal.toml ramp --corner tt`` with the extracted comparator
-and array gave fit_error_lsb 0.50 and power_uw 45.9 (2026-12-25, 16.5 minutes on one
-core). ``wake`` at tt gave wake_us 1.198, and ``sleep`` at ff gave pd_current_ua
-0.0030 at 85 C. The rows of the model bench and comparator_noise of
-signoff/rhinocal.toml run the noise decks on the extracted comparator, and stop at
-the device names as described in doc/notes/comparator-noise-device-names.rst.
+The converter benches run on the comparator's schematic. With the layout key in
+signoff/converter.toml they ran on its extraction in the fresh-clone CI run of commit
+12276b3, and every row but two held: device_voltage read 2.005 V at tt, where OUTP
+and OUTN of the extracted cell rise 0.2 V above VDDA for about 50 ps at each edge,
+and the power row read 45.95 uW against 44.68 uW on the schematic. The planted pair
+faults, drawn in the layout script, were not caught there. The findings are in
+doc/notes/comparator-extracted-in-converter.rst, and the item stands in
+signoff/pending as ``comparator-in-converter``. The extracted netlist keeps the
+schematic's ports, their order and the inner net names, so probes such as
+``v(xcmp.amp_p)`` work on it too.

@@ -6,9 +6,9 @@ The sign-off run holds every row at the three corners of the locked limits: tt
 85 C, resistors and capacitors low). Two sweeps outside CI go further. Both run on
 the extracted array and the schematics of every other block, with the run folders
 under ``build/``. The figures below come from runs made before M10 of each sampler
-became a thick-oxide device and the comparator gained its charge-cancelling devices
-and stack capacitors (doc/notes/device-voltage-mend.rst), and neither sweep has been
-run since.
+became a thick-oxide device (doc/notes/device-voltage-mend.rst) and before the
+comparator's static preamplifier was replaced by the dynamic one (doc/comparator.rst),
+and neither sweep has been run since.
 
 Crossings
 ---------

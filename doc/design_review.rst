@@ -149,10 +149,10 @@ stands in ``signoff/pending`` under the key given.
      - Mismatch sweeps of the whole converter run in ``make corners`` outside CI.
        CI keeps the short mismatch run (comparator_offset, 16 samples at tt). The
        array is extracted once, in about 2 CPU-seconds.
-     - The CPU time of a fresh-clone ``.ci/run``, recorded in the README: 72.0
-       CPU-minutes in 14.6 minutes on 8 cores (commit 1abe65a, one tool a core,
-       the agreement bench included, ramps of 10.6 to 11.7 minutes). Earlier runs
-       are in doc/notes/adc_core-ramp-run-time.rst.
+     - The CPU time of a fresh-clone ``.ci/run``, recorded in the README: 90.3
+       CPU-minutes in 18.9 minutes on 8 cores (commit 43ae3b2, one tool a core,
+       the agreement bench included). Earlier runs are in
+       doc/notes/adc_core-ramp-run-time.rst.
    * - 15
      - A row bounding level errors against a line through the end levels let an
        element at 31.39 units, or 31.2 units on every element, pass.
@@ -200,8 +200,8 @@ stands in ``signoff/pending`` under the key given.
        each held to the rating of its family. The sampling bench scans the
        samplers, the tie and the comparator (device_voltage), the settle bench
        every device of adc_core (device_voltage_core). M10 became a
-       g5v0d10v5 device, the preamplifier outputs got charge-cancelling devices
-       and the latch's NAND stack nodes a capacitor each.
+       g5v0d10v5 device, and the comparator's NAND stack nodes, preamplifier
+       outputs and latch tail each got a MIM capacitor to VSSA.
      - device_voltage and device_voltage_core, with their thick-oxide rows, at
        tt, ss and ff in CI. Both are met at tt and ss and stand in
        ``signoff/pending`` at ff after three recorded attempts
@@ -224,4 +224,5 @@ stands in ``signoff/pending`` under the key given.
        one tool a core.
      - model_agreement in the fresh-clone sign-off run, with its time in the
        README. The fresh-clone ``.ci/run`` of commit 1abe65a took 14.6 minutes and
-       72.0 CPU-minutes on 8 cores, and model_agreement was met with 1 code.
+       72.0 CPU-minutes on 8 cores, and model_agreement was met with 1 code; that
+       of commit 43ae3b2 took 18.9 minutes and 90.3 CPU-minutes, with 0 codes.

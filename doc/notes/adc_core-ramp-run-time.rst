@@ -233,9 +233,14 @@ baedf80             four tools at once, no agreement bench       44.4    136.6
 bd9c3a0             four tools at once, no agreement bench       42.5    135.6
 bd9c3a0, 2 cores    the same, held to two cores by taskset       61.7    116.5
 1abe65a             one tool a core, agreement bench             14.6    72.0
+12276b3             the same, extracted comparator in converter  24.1    104.2
+43ae3b2             the same, schematic comparator               18.9    90.3
 =================== ============================================ ======= ===========
 
 An earlier run of 2026-12-25 with fewer benches (no model and no flow) took 191.7
 CPU-minutes on 8 cores and, held to two cores, 95.1 minutes and 178.4 CPU-minutes.
 The runs of fd8794c and baedf80 made the same figures, so their difference of 25.6
-CPU-minutes is the machine's.
+CPU-minutes is the machine's. The run of 12276b3 ended with SIGNOFF FAIL
+(doc/notes/comparator-extracted-in-converter.rst). The runs from 12276b3 on also sign
+the drawn comparator (about 1.5 minutes), and their ramps run the dynamic preamplifier,
+whose decisions take some 5 ns instead of under 1 ns.

@@ -21,5 +21,6 @@ and 0.230553 mV). On the extracted layout the copy gave 0.119 and 0.188 mV at tt
 ``benches/model/noise.sp`` changed the same way let the model bench run on the
 extracted comparator at tt (``signoff sim signoff/rhinocal.toml model --corner tt``:
 dnl_lsb 0.072 to 0.095, no missing code, sndr_db 60.23 to 60.39 over the four
-samples). The copies are not part of the project. The row stays in signoff/pending until the deck sums
-the latch's noise without naming devices.
+samples). Both decks now take the latch term from the whole output spectrum, and
+the row comparator_noise of signoff/comparator.toml was met on the extraction in the
+fresh-clone CI run of commit 12276b3 with the same figures.

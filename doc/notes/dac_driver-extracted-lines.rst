@@ -1,5 +1,5 @@
 dac_driver: output pfet too slow for the extracted element lines
-===============================================================
+================================================================
 
 With the extracted array in the converter, ``benches/settle.sp`` (``signoff sim``
 through a configuration that includes signoff/rhinocal.toml) left 1.18 LSB at the

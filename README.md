@@ -8,8 +8,8 @@ reference 1.2 V and the full scale 2.4 Vpp differential at a 0.9 V common mode.
 
 Each input is sampled on the top plates of a segmented MIM array by a
 bootstrapped NMOS switch. The bottom plates are switched between VREF and VSSA by
-inverters, and an lvt preamplifier ahead of a StrongARM latch resolves each
-decision. At the first enable after reset the controller measures every
+inverters. An lvt preamplifier that integrates the input difference and draws
+current only during each decision drives a StrongARM latch. At the first enable after reset the controller measures every
 thermometer element against the binary sub-array, and every output code is the
 sum of the measured weights.
 
@@ -29,51 +29,66 @@ sum of the measured weights.
 
 ## Results
 
-Every figure below comes from the sign-off run of a fresh clone of commit 1abe65a on
-2026-12-25 (`.ci/run`, started 17:43 on 8 cores, which runs `signoff run
-signoff/cdac.toml`, then `signoff run signoff/rhinocal.toml`), at the corners of the
-locked limits: tt (1.8 V, 27 C), ss (1.62 V, -20 C) and ff (1.98 V, 85 C). The
-capacitor array of both sides is the extracted layout of one side (`make array`).
-Every other block is simulated from its schematic. The View column says which, and
-"model" marks the rows that the Python model judges from block runs at the same
-corner with four mismatch samples (doc/model.rst). signoff's own table
+Every figure below comes from the sign-off run of a fresh clone of commit 43ae3b2 on
+2026-12-25 (`.ci/run`, started 20:33 on 8 cores, which runs `signoff run
+signoff/cdac.toml`, `signoff run signoff/comparator.toml`, then `signoff run
+signoff/rhinocal.toml`), at the corners of the locked limits: tt (1.8 V, 27 C), ss
+(1.62 V, -20 C) and ff (1.98 V, 85 C). In the converter benches the capacitor array
+of both sides is the extracted layout of one side (`make array`), and every other
+block, the comparator included, is simulated from its schematic. The View column
+says which, and "model" marks the rows that the Python model judges from block runs
+at the same corner with four mismatch samples (doc/model.rst). signoff's own table
 (`spec/table.md`) marks the rows "on the schematic", since the configuration is of
 kind models, although the array in those runs is the extracted netlist. The
 datasheet, doc/datasheet.rst, is generated from the same run (`make datasheet`).
 
 | Row | Limit | tt | ss | ff | View | Bench |
 |---|---|---|---|---|---|---|
-| function_tt, function_corners: ramp codes from their least-squares line | at most 1 LSB | 0.431 LSB | 0.471 LSB | 0.474 LSB | extracted array | ramp |
-| power at 1 MS/s | at most 225 uW | 77.4 uW | | | extracted array | ramp |
-| power-down current at 85 C | at most 2 uA | 0.0011 uA | 0.0009 uA | 0.0029 uA | extracted array | sleep |
+| function_tt, function_corners: ramp codes from their least-squares line | at most 1 LSB | 0.481 LSB | 0.481 LSB | 0.600 LSB | extracted array | ramp |
+| power at 1 MS/s | at most 225 uW | 44.7 uW | | | extracted array | ramp |
+| power-down current at 85 C | at most 2 uA | 0.0012 uA | 0.0009 uA | 0.0029 uA | extracted array | sleep |
 | wake to the first code within one code of settled | at most 2 us | 1.198 us | 1.198 us | 1.198 us | extracted array | wake |
-| comparator input noise, simulated preamplifier and latch, -20 C / 85 C | at most 0.6 mV | 0.145 / 0.200 mV | 0.132 / 0.183 mV | 0.162 / 0.225 mV | schematic | comparator_noise |
-| DNL after calibration, worst of 4 samples | at most 0.5 LSB | 0.090 LSB | 0.070 LSB | 0.118 LSB | model, extracted array | model |
+| comparator input noise, estimated from .noise, -20 C / 85 C | at most 0.6 mV | 0.145 / 0.231 mV | 0.137 / 0.217 mV | 0.154 / 0.246 mV | schematic | comparator_noise |
+| DNL after calibration, worst of 4 samples | at most 0.5 LSB | 0.082 LSB | 0.077 LSB | 0.103 LSB | model, extracted array | model |
 | missing codes after calibration, 4 samples | 0 | 0 | 0 | 0 | model, extracted array | model |
-| SNDR after calibration, -1 dBFS near 500 kHz, worst of 4 samples (stretch 58 dB) | at least 56 dB | 60.12 dB | 60.44 dB | 60.13 dB | model, extracted array | model |
-| model against the typical ramp, largest code difference | at most 1 code | 1 code | | | transistors and model | agreement |
-| comparator offset, sigma of 16 mismatch samples | at most 3 mV | 2.52 mV | | | schematic | comparator_offset |
-| residue at the strobe after the 8-element move | at most 0.25 LSB | 0.0008 LSB | 0.0006 LSB | 0.0019 LSB | extracted array | settle |
-| held differential moved before the first strobe, -1 dBFS near Nyquist | at most 0.25 LSB | 0.0172 LSB | 0.0162 LSB | 0.0127 LSB | extracted array | sampling |
-| sampler's third harmonic, -1 dBFS near Nyquist | at most -68 dBc | -74.3 dBc | -79.0 dBc | -78.1 dBc | extracted array | sampling |
-| device_voltage: largest voltage across a 1.8 V device of the samplers, the tie and the comparator (not met at ff) | at most 1.98 V | 1.958 V | 1.792 V | 2.133 V | extracted array | sampling |
-| device_voltage_core: the same over every 1.8 V device of adc_core (not met at ff) | at most 1.98 V | 1.942 V | 1.795 V | 2.137 V | extracted array | settle |
-| device_voltage_thick, device_voltage_core_thick: the g5v0d10v5 devices (M10 of each sampler) | at most 5 V | 2.176 / 1.895 V | 2.296 / 2.015 V | 2.026 / 2.023 V | extracted array | sampling / settle |
+| SNDR after calibration, -1 dBFS near 500 kHz, worst of 4 samples (stretch 58 dB) | at least 56 dB | 60.21 dB | 60.44 dB | 60.06 dB | model, extracted array | model |
+| model against the typical ramp, largest code difference | at most 1 code | 0 codes | | | transistors and model | agreement |
+| comparator offset, sigma of 16 mismatch samples | at most 3 mV | 2.48 mV | | | schematic | comparator_offset |
+| residue at the strobe after the 8-element move | at most 0.25 LSB | 0.0047 LSB | 0.0044 LSB | 0.0036 LSB | extracted array | settle |
+| held differential moved before the first strobe, -1 dBFS near Nyquist | at most 0.25 LSB | 0.0021 LSB | 0.0017 LSB | 0.0059 LSB | extracted array | sampling |
+| sampler's third harmonic, -1 dBFS near Nyquist | at most -68 dBc | -74.2 dBc | -80.0 dBc | -77.0 dBc | extracted array | sampling |
+| device_voltage: largest voltage across a 1.8 V device of the samplers, the tie and the comparator (not met at ff) | at most 1.98 V | 1.935 V | 1.808 V | 2.122 V | extracted array | sampling |
+| device_voltage_core: the same over every 1.8 V device of adc_core (not met at ff) | at most 1.98 V | 1.928 V | 1.762 V | 2.124 V | extracted array | settle |
+| device_voltage_thick, device_voltage_core_thick: the g5v0d10v5 devices (M10 of each sampler) | at most 5 V | 2.176 / 1.895 V | 2.298 / 2.015 V | 2.028 / 2.023 V | extracted array | sampling / settle |
 | array_dnl: step between adjacent levels, whole-unit weights | at most 0.1 LSB | 0.0577 LSB | 0.0492 LSB | 0.0678 LSB | extracted, wiring at nominal | array (cdac) |
 | array_inl: running sum of element errors | at most 0.2 LSB | 0.0428 LSB | 0.0365 LSB | 0.0503 LSB | extracted, wiring at nominal | array (cdac) |
 | array_top_wiring: TOP to VSSA wiring, no limit | none | 161.5 fF | 161.5 fF | 161.5 fF | extracted, wiring at nominal | array (cdac) |
+| comparator_noise on the drawn comparator alone, -20 C / 85 C | at most 0.6 mV | 0.119 / 0.188 mV | 0.113 / 0.178 mV | 0.125 / 0.199 mV | extracted comparator | comparator_noise (comparator) |
+| comparator offset on the drawn comparator, sigma of 16 samples / without mismatch | at most 3 mV / none | 2.23 / -0.046 mV | | | extracted comparator | comparator_offset (comparator) |
 | calibration time at 16 MHz, CAL_REPEATS = 7 | at most 256 us | 231.25 us | | | logic | logic (Icarus) |
 | logic bench failures, with the controller against the model | 0 | 0 | | | logic | logic (Icarus) |
 | unknown outputs after reset | 0 | 0 | | | logic | reset (Icarus) |
 | routing violations of the controller | 0 | 0 | | | controller layout | flow (OpenROAD) |
 | worst setup or hold slack at the slow / fast Liberty corner, 5% derate | at least 0 ns | 0.624 / 0.207 ns | | | controller layout | flow (OpenROAD) |
 
-The ramp's 16 codes at tt are 459 464 468 473 477 482 487 491 496 500 505 510 514
+The ramp's 16 codes at tt are 459 464 469 473 478 482 487 491 496 500 505 510 514
 519 523 528, crossing the major transitions at 465, 496 and 527, and the controller
 stored whole weights of 31 units for every element. The model with noise off gave
-the same codes but three, each one higher. Every sample of the model also calibrated
-to 31 on every element, so its figures before and after calibration are the same
-(doc/model.rst).
+the same 16 codes. Every sample of the model also calibrated to 31 on every element,
+so its figures before and after calibration are the same (doc/model.rst).
+
+The comparator's preamplifier integrates the input difference onto its own outputs
+while CLK is high and stops as soon as the latch has decided, so the converter's power
+fell from 77.4 uW with the former static preamplifier to 44.7 uW, of which 9 uW is the
+5 uA bias current that the bench supplies at VDDA (doc/comparator.rst). A 0.5 LSB
+input is resolved within 7.7 ns at ss, -20 C, 1.62 V.
+
+The comparator is drawn (`make comparator`, doc/comparator.rst) and meets its own
+rows on its extraction, with DRC, LVS, extraction and a planted layout fault passing
+(SIGNOFF PASS). The converter benches still run on its schematic: with the extraction
+in the converter, the comparator's outputs OUTP and OUTN rose 0.2 V above VDDA at each edge, so
+device_voltage read 2.005 V at tt, and the power read 45.95 uW. That item stands in
+`signoff/pending` (doc/notes/comparator-extracted-in-converter.rst).
 
 signoff extracts the array once, at nominal. At ss and ff only the MIM units follow
 the corner through their model, and the wiring's capacitance (array_top_wiring, and
@@ -84,20 +99,22 @@ estimated at well under 0.1 LSB (doc/array.rst).
 device_voltage and device_voltage_core stand in `signoff/pending` at ff after three
 recorded attempts. There VDDA sits at the 1.98 V bound itself, and the bench's 2 nH
 lead lifts it to 1.981 V, so every node that leaves a rail at a switching edge puts a
-device beyond the bound. The largest pair is at the comparator's preamplifier outputs,
-0.15 V above VDDA after each reset (doc/notes/device-voltage-mend.rst). M10 of each
-sampler, whose drain to source passed 1.98 V at turn-off at tt and ss, is a
-thick-oxide g5v0d10v5 device held to its own 5 V rating.
+device beyond the bound (doc/notes/device-voltage-mend.rst,
+doc/notes/comparator-dynamic-device-voltage.rst). M10 of each sampler, whose drain to
+source passed 1.98 V at turn-off at tt and ss, is a thick-oxide g5v0d10v5 device
+held to its own 5 V rating.
 
 The comparator offset is untrimmed. Over 16 fixed-seed mismatch samples at tt its
-sigma is 2.52 mV, against the 18 mV of headroom in the calibration.
+sigma is 2.48 mV on the schematic and 2.23 mV on the extraction, against the 18 mV of
+headroom in the calibration.
 
 ### Calibration of element errors
 
 `make calibration` (outside CI) runs the agreement bench on a copy of the core whose
 bench patch adds capacitance from the lines of T15, T16 and T17 to their top plates on
 both sides, 1.27, 2.27 and 0.25 units. Its run at tt on commit 7d66822 (2026-12-25,
-schematic with the extracted array) gave:
+schematic with the extracted array, with the former static preamplifier; it has not
+been run since the comparator's power cut) gave:
 
 | Figure | Limit | Value |
 |---|---|---|
@@ -106,22 +123,24 @@ schematic with the extracted array) gave:
 | largest code step error, read with nominal weights of 31 / with the stored weights | none | 2.61 / 0.61 codes |
 
 The model bench also calibrates every run's blocks with element errors of 0.07 to
-2 units rms and a 1.5-unit gradient across T1 to T31. In the run above the dnl,
-missing_codes and sndr rows are met after calibration up to 0.5 unit rms in seven of
-the 12 runs and up to 0.25 unit rms in the other five. Beyond 32 units an element
-is wider than the binary sub-array and codes go missing whatever the calibration reads
+2 units rms and a 1.5-unit gradient across T1 to T31. In the sign-off run above the
+dnl, missing_codes and sndr rows are met after calibration up to 0.07 unit rms in six
+of the 12 runs, 0.25 unit rms in five and 0.5 unit rms in one. The whole-weight
+rounding of the calibration limits it: an element read within about a quarter unit of
+a half-unit step can be stored on the far side, and beyond 32 units an element is
+wider than the binary sub-array, so codes go missing whatever the calibration reads
 (doc/model.rst, doc/datasheet.rst, doc/notes/model-calibration-rounding.rst).
 
 The crossings of process, temperature, passives and the two supplies, and the
 mismatch sweep of the whole converter, are in doc/corners.rst, from runs made before
-the changes of the samplers and the comparator for device voltages. The drawn array
+the changes of the samplers and the comparator for device voltages and power. The drawn array
 is described in doc/array.rst, the model in doc/model.rst and the controller's flow
 in doc/controller.rst.
 
 ### Run time
 
-The fresh-clone `.ci/run` of commit 1abe65a (8 cores, HOME empty, timed by
-/usr/bin/time) took 14.6 minutes and 72.0 CPU-minutes, within CI's budget of 60 minutes
+The fresh-clone `.ci/run` of commit 43ae3b2 (8 cores, HOME empty, timed by
+/usr/bin/time) took 18.9 minutes and 90.3 CPU-minutes, within CI's budget of 60 minutes
 and 200 CPU-minutes; earlier runs are in doc/notes/adc_core-ramp-run-time.rst.
 
 ## Set-up
@@ -134,13 +153,14 @@ make typ      # the whole converter on transistors at typical: calibration, then
 make test     # netlists, the controller build, the Python tests and the logic benches
 ```
 
-`make signoff` runs the project's sign-off, `signoff run signoff/cdac.toml` and then
-`signoff run signoff/rhinocal.toml`.
+`make signoff` runs the project's sign-off, `signoff run signoff/cdac.toml`, `signoff run
+signoff/comparator.toml` and then `signoff run signoff/rhinocal.toml`.
 `signoff` is a required tool. Its last line decides: only `SIGNOFF PASS` is
 signed off, and `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`. `make pending` prints that list.
 
 Other targets are `make array` (the array's layout, build/array/cdac.gds), `make
+comparator` (the comparator's layout, build/comparator/comparator.gds), `make
 model` (the model bench at tt, ss and ff with four mismatch samples each, printing
 DNL, INL and SNDR before and after calibration, and the calibration range over
 element errors, and leaving the curves in each run
@@ -157,6 +177,6 @@ default).
 Tools used: xschem, ngspice 45 with d_cosim, Icarus Verilog 13, Magic, netgen and
 KLayout (through `signoff`), OpenROAD with Yosys and OpenROAD-flow-scripts (under
 `FLOW_HOME`), Python 3 with NumPy, pytest and Matplotlib (for the datasheet's
-plots), and `signoff`. `scripts/plot_array.py` needs KLayout's Python module
+plots), and `signoff`. `scripts/plot_array.py` and `scripts/plot_comparator.py` need KLayout's Python module
 (`$PYTHON_EXE`). The Makefile exports `GLIBC_TUNABLES=glibc.malloc.hugetlb=1`, which
 gives ngspice transparent huge pages and changes no result. `.ci/run` installs the Python packages and runs `make all`, `make test` and `make signoff`.
