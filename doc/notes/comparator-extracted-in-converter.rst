@@ -12,7 +12,11 @@ cdac and comparator and SIGNOFF FAIL for rhinocal, with three findings:
   OUTP and OUTN of the extracted cell rise 0.20 V above VDDA at each edge, for
   about 50 ps (34 excursions past 10 mV in the sampling bench, 5.8 ns in all), so
   the NAND gates' devices see 2.005 V. The schematic's outputs do not leave the rail
-  by that much, so the coupling lies in the drawn wiring of the output lines.
+  by that much. The extraction puts 2.24 fF between OUTN and OUTP, which run side by
+  side, against about 3.5 fF from each to the supplies and the 5 fF of its load. In
+  the NAND SR latch one output rises before the other falls, so the rising one lifts
+  the other, still high, by roughly 1.8 V times 2.24/12 fF, some 0.3 V before its pfet
+  holds it. Spacing the two lines or running VSSA between them is the fix to try.
 * The power row read 45.95 uW, against 44.68 uW with the schematic comparator and
   the 45 uW aimed for. The extracted wiring adds to the charge of every strobe.
 * The two planted pair faults, drawn in the layout script, were not caught. With
