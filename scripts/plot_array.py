@@ -15,21 +15,25 @@ SIZE_PX = 1000
 SHOWN = {(68, 20), (69, 20), (70, 20), (89, 44), (71, 20), (68, 44), (69, 44)}
 
 
-def main():
-    if not LAYOUT.exists():
-        sys.exit(f"plot_array: no {LAYOUT}; run make array first")
+def render(layout_path, picture, shown, target):
+    """Saves a picture of the layout with only the shown (layer, datatype) pairs visible."""
+    if not layout_path.exists():
+        sys.exit(f"{Path(sys.argv[0]).stem}: no {layout_path}; run make {target} first")
     view = lay.LayoutView()
-    view.load_layout(str(LAYOUT), True)
+    view.load_layout(str(layout_path), True)
     view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
     layout = view.cellview(0).layout()
     for layer in view.each_layer():
         info = layout.get_info(layer.layer_index()) if layer.layer_index() >= 0 else None
-        layer.visible = info is not None and (info.layer, info.datatype) in SHOWN
+        layer.visible = info is not None and (info.layer, info.datatype) in shown
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(PICTURE), SIZE_PX, SIZE_PX)
-    print(f"wrote {PICTURE.relative_to(ROOT)}")
+    view.save_image(str(picture), SIZE_PX, SIZE_PX)
+    print(f"wrote {picture.relative_to(ROOT)}")
 
+
+def main():
+    render(LAYOUT, PICTURE, SHOWN, "array")
 
 if __name__ == "__main__":
     main()
