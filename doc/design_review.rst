@@ -149,8 +149,8 @@ stands in ``signoff/pending`` under the key given.
      - Mismatch sweeps of the whole converter run in ``make corners`` outside CI.
        CI keeps the short mismatch run (comparator_offset, 16 samples at tt). The
        array is extracted once, in about 2 CPU-seconds.
-     - The CPU time of a fresh-clone ``.ci/run``, recorded in the README: 90.3
-       CPU-minutes in 18.9 minutes on 8 cores (commit 43ae3b2, one tool a core,
+     - The CPU time of a fresh-clone ``.ci/run``, recorded in the README: 79.6
+       CPU-minutes in 16.8 minutes on 8 cores (commit b028705, one tool a core,
        the agreement bench included). Earlier runs are in
        doc/notes/adc_core-ramp-run-time.rst.
    * - 15

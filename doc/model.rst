@@ -140,9 +140,9 @@ The calibration reads every element to within 0.24 unit in these runs. They were
 before the comparator gained its charge-cancelling devices (doc/notes/device-voltage-mend.rst),
 which moved its offset in every sample. In the fresh-clone CI run of commit 1abe65a the
 12 runs of the model bench gave a calibration range of 0.25 unit rms in five runs and
-0.5 unit rms in seven. In the fresh-clone CI run of commit 43ae3b2, with the dynamic
-preamplifier, they gave 0.07 unit rms in six runs, 0.25 in five and 0.5 in one, and the
-datasheet's table and plot come from that run. The cases add
+0.5 unit rms in seven. In the fresh-clone CI runs of commits 43ae3b2 and b028705, with the
+dynamic preamplifier, they gave 0.07 unit rms in six runs, 0.25 in five and 0.5 in one,
+and the datasheet's table and plot come from the run of b028705. The cases add
 about 2.2 s (2.7 CPU-seconds) to a run of the bench. The run at tt without mismatch
 samples took 15.8 s before they were added and 15.3 s after, which lies within the
 spread between repeated runs.
@@ -174,8 +174,8 @@ fresh-clone CI run of commit 1abe65a it took 10.2 minutes, started 1.8 minutes a
 the ramps, and gave the same codes, weights and code_error_max of 1, as did the run of
 commit 74ad52e.
 
-In the fresh-clone CI run of commit 43ae3b2, with the dynamic preamplifier, the ramp
-gave 459 464 469 473 478 482 487 491 496 500 505 510 514 519 523 528, the model with
+In the fresh-clone CI runs of commits 43ae3b2 and b028705, with the dynamic
+preamplifier, the ramp gave 459 464 469 473 478 482 487 491 496 500 505 510 514 519 523 528, the model with
 noise off gave the same 16 codes (code_error_max 0), and every element stored 31.
 
 Calibration of element errors

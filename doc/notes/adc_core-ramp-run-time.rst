@@ -235,6 +235,7 @@ bd9c3a0, 2 cores    the same, held to two cores by taskset       61.7    116.5
 1abe65a             one tool a core, agreement bench             14.6    72.0
 12276b3             the same, extracted comparator in converter  24.1    104.2
 43ae3b2             the same, schematic comparator               18.9    90.3
+b028705             the same, schematic comparator               16.8    79.6
 =================== ============================================ ======= ===========
 
 An earlier run of 2026-12-25 with fewer benches (no model and no flow) took 191.7

@@ -29,8 +29,8 @@ sum of the measured weights.
 
 ## Results
 
-Every figure below comes from the sign-off run of a fresh clone of commit 43ae3b2 on
-2026-12-25 (`.ci/run`, started 20:33 on 8 cores, which runs `signoff run
+Every figure below comes from the sign-off run of a fresh clone of commit b028705 on
+2026-12-25 (`.ci/run`, started 20:56 on 8 cores, which runs `signoff run
 signoff/cdac.toml`, `signoff run signoff/comparator.toml`, then `signoff run
 signoff/rhinocal.toml`), at the corners of the locked limits: tt (1.8 V, 27 C), ss
 (1.62 V, -20 C) and ff (1.98 V, 85 C). In the converter benches the capacitor array
@@ -139,8 +139,8 @@ in doc/controller.rst.
 
 ### Run time
 
-The fresh-clone `.ci/run` of commit 43ae3b2 (8 cores, HOME empty, timed by
-/usr/bin/time) took 18.9 minutes and 90.3 CPU-minutes, within CI's budget of 60 minutes
+The fresh-clone `.ci/run` of commit b028705 (8 cores, HOME empty, timed by
+/usr/bin/time) took 16.8 minutes and 79.6 CPU-minutes, within CI's budget of 60 minutes
 and 200 CPU-minutes; earlier runs are in doc/notes/adc_core-ramp-run-time.rst.
 
 ## Set-up
