@@ -31,29 +31,29 @@ include rtl/logic.mk
 include layout/array.mk
 include layout/comparator.mk
 
-typ: netlists rtl array
+typ: netlists rtl array comparator
 	signoff sim $(CONFIG) ramp --corner tt
 
 # each corner and mismatch sample on its own core, outside CI
-corners: netlists rtl array
+corners: netlists rtl array comparator
 	signoff sim sweeps/corners.toml ramp sleep wake --corner tt,ss,ff --samples 4 -j $(JOBS) --out build/corners
 
 # each block's shortest bench at the crossings of process, temperature, passives and supplies, outside CI
 CROSSINGS := ss_cold_low,ff_hot_low,ss_passives_low,ff_passives_high,vccd_low_vdda_high,vccd_high_vdda_low
-crossings: netlists rtl array
+crossings: netlists rtl array comparator
 	signoff sim sweeps/crossings.toml comparator_noise sampling settle sleep wake --corner $(CROSSINGS) -j $(JOBS) --out build/crossings
 
 # block runs and the Python model at each corner and mismatch sample; each run prints DNL, INL
 # and SNDR before and after calibration and leaves its curves in its folder
-model: netlists rtl array
+model: netlists rtl array comparator
 	signoff sim $(CONFIG) model --corner tt,ss,ff -j $(JOBS) --out build/model
 
 # the ramp deck at tt and the model with noise off on its sampled inputs, alone
-agreement: netlists rtl array
+agreement: netlists rtl array comparator
 	signoff sim $(CONFIG) agreement --corner tt --out build/agreement
 
 # the same on a copy of the core whose bench adds capacitance to three element lines, outside CI
-calibration: netlists rtl array
+calibration: netlists rtl array comparator
 	signoff sim sweeps/calibration.toml calibration --corner tt --out build/calibration
 
 # doc/datasheet.rst and its plots, from the last sign-off run

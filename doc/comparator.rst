@@ -7,24 +7,29 @@ nodes, a StrongARM latch with a pfet input pair decides once those nodes have fa
 far enough, and a NAND SR latch holds the decision through the reset half of the
 clock, so the controller can sample OUTP on the falling edge. The preamplifier draws
 current only during a decision. The cell is one flat schematic,
-``xschem/comparator.sch``. Every figure below comes from that schematic, simulated
-with the kit's junction areas and no wire loads inside the cell.
+``xschem/comparator.sch``, drawn by ``layout/comparator.tcl``. The converter's benches
+run on the extracted cell, and every figure below comes from the extraction unless
+its table says otherwise.
 
 Preamplifier
 ------------
 
 While CLK is low, MPP and MPN hold both preamplifier outputs (amp_p, amp_n) at VDDA
-and the tail is open. When CLK rises, MSW closes the tail, and four copies of the
-IBIAS diode (MT1 to MT4, each 2/2 um like MB) draw 20 uA through the input pair.
+and the tail is open. When CLK rises, MSW closes the tail, and four 2/2 um mirror
+devices (MT1 to MT4) on the 1.6/2 um IBIAS diode MB draw up to 25 uA through the input
+pair. With the three switches below the mirror, 15.5 to 18.0 uA flows at the frozen
+point of the noise bench. At 20 uA nominal the extracted cell took 9.4 ns at ss to resolve
+0.5 LSB, and 8.0 ns at 25 uA (doc/notes/comparator-power-extracted.rst).
 The pair is 28/0.5 um in four fingers (14 um² a device) and runs in weak inversion.
-Its current discharges the outputs, about 29 fF each, at some 0.3 V/ns, and the
-input difference appears as a difference of the two slopes. A 2 by 2 um MIM
-capacitor (CAP, CAN) makes up 8 fF of each output. It limits the rise of the outputs
-above VDDA when the pair turns on at each strobe, which took the pair to 1.986 V
-from drain to body in the sampling bench at tt without it.
+Its current discharges the outputs, 29 to 33 fF each on the extraction, and the
+input difference appears as a difference of the two slopes. The outputs carry no
+capacitor of their own. On the schematic a 2 by 2 um MIM capacitor on each output
+limited their rise above VDDA when the pair turns on at each strobe; the drawn lines
+give each output 12.4 fF, which does the same, and the capacitors were removed to
+save the charge they took in every strobe (doc/notes/comparator-power-extracted.rst).
 
-MSP and MSN, in series with MSW, are driven by the buffered latch outputs set_buf_n
-and reset_buf_n. Both are high until one side of the latch has decided, so the tail
+MSP and MSN (1/0.15 um), in series with MSW, are driven by the buffered latch outputs
+set_buf_n and reset_buf_n. Both are high until one side of the latch has decided, so the tail
 opens as soon as the decision is made. Without them the outputs ran down to VSSA in
 every strobe (doc/notes/comparator-dynamic-preamp-charge.rst).
 
@@ -47,16 +52,22 @@ pulled 0.23 V below VSSA at each strobe, so those two nfets were removed
 
 The input pair stays off while the preamplifier outputs are within one pfet
 threshold of VDDA. The latch therefore fires by itself once the outputs have fallen
-by about 1 V, when the preamplifier gain is 18 to 29, and needs no delayed clock.
-The latch devices are 0.3 um long: at 0.15 um the threshold was lower, the latch
-fired after a fall of 0.39 V at ff and 85 C, and the noise was 0.45 mV there
-(doc/notes/comparator-latch-threshold-noise.rst).
+by 0.46 to 0.95 V, when the preamplifier gain is 9 to 24 (noise bench, extracted
+cell), and needs no delayed clock. The latch devices are 0.15 um long. At 0.3 um they
+fired after a larger fall, for more gain and less noise but more charge in every
+strobe: the 0.15 um latch is most of the power won back on the extraction
+(doc/notes/comparator-power-extracted.rst). Its cost is the noise at ff and 85 C,
+0.303 mV on the extraction against 0.6 mV allowed (0.454 mV on the schematic with an
+earlier noise deck, doc/notes/comparator-latch-threshold-noise.rst).
 
 Each latch output drives one inverter, and each inverter drives one input of the
 NAND SR latch and the gate of MSP or MSN. The inverter keeps the NAND gates'
 state-dependent input capacitance off the latch nodes
 (doc/notes/comparator-output-hysteresis.rst). Every pfet of the static gates is
 0.25 um long to limit leakage in power-down (doc/notes/comparator-pmos-leakage.rst).
+The inverters and the SR latch are 0.42 um wide, since every gate there swings in
+each strobe, except the two pfets that raise OUTP and OUTN (0.84 um), which set the
+end of the resolve time.
 A 2 by 2 um MIM capacitor to VSSA on each internal node of the NAND stacks (nand_p,
 nand_n) keeps a falling gate from pulling the floating node below VSSA
 (doc/notes/device-voltage-mend.rst).
@@ -67,15 +78,16 @@ Energy and noise
 The design follows from two short estimates.
 
 Each decision precharges both outputs, of capacitance C, from their lowest point
-back to VDDA. With the outputs falling by ΔV before the tail opens, the preamplifier
-draws Q = 2 C ΔV from VDDA, and E = Q VDDA. With C = 29 fF and ΔV = 1.45 V (1.0 V
-until the latch fires at tt, the rest until the tail has stopped) this is 85 fC and
-150 fJ. The latch, the clock inverter, the output inverters and the SR latch add
-about 100 fC, of which the SR latch takes 31 fC only when the decision changes. At
-10 strobes per conversion and 1 MS/s this is about 1.8 uA, or 3.3 uW, against
-36.7 uW for the 20.4 uA static preamplifier it replaces. A transient of the cell at
-tt drew 190 fC from VDDA in a strobe of a small input whose decision changed, of
-which MPP and MPN took 93 fC.
+back to VDDA. With the outputs falling by ΔV before they stop, the preamplifier draws
+Q = 2 C ΔV from VDDA, and E = Q VDDA. On the extraction C is about 30 fF, and the
+outputs fall to about 0.35 V in every strobe (ΔV = 1.45 V at tt), since the pair
+keeps discharging them into its source node after the tail opens until the two
+meet; this is 87 fC and 157 fJ. The tail's own node, which carries the pair's
+gate-source capacitance, is recharged through the outputs in the low half, and the
+latch, the clock inverter, the output inverters and the SR latch charge their wiring
+and gates in every strobe, the SR latch only when the decision changes. The extracted
+cell drew 3.34 uA from VDDA while strobing at 16 MHz at tt with a change of
+the SR latch at every strobe (comparator_tran), about 209 fC a strobe.
 
 The differential output after an integration time T is ΔV_d = g_m V_in T / C, where
 g_m is that of one device. The drain current noise of both devices, 4kTγ g_m each,
@@ -85,14 +97,14 @@ g_m T = (g_m/I_D) C ΔV and
 
 σ² = 4kTγ / ((g_m/I_D) C ΔV).
 
-With g_m/I_D = 23 /V in weak inversion, C = 29 fF, ΔV = 1.0 V and γ = 0.7 this is
-0.13 mV at 27 C. It does not depend on the tail current, and it costs energy only
-through C ΔV, the same product that sets the charge. The kT/C noise that the
-precharge leaves on each output, referred by the integration gain G = (g_m/I_D) ΔV
-(23 at tt), adds sqrt(2kT/C)/G = 0.02 mV. The latch's own noise, about 1.1 mV at its
-gates, divided by G adds 0.05 mV. The row allows 0.6 mV, so C needs no more than
-the parasitic capacitance of the outputs. The 8 fF of CAP and CAN were added for the
-device voltages and cost about 0.3 uW in the converter.
+With g_m/I_D = 23 /V in weak inversion, C = 30 fF, ΔV = 0.7 V until the latch fires
+and γ = 0.7 this is 0.15 mV at 27 C. It does not depend on the tail current, and it
+costs energy only through C ΔV, the same product that sets the charge. The kT/C noise
+that the precharge leaves on each output, referred by the integration gain
+G = (g_m/I_D) ΔV (12 to 22 at tt), adds sqrt(2kT/C)/G = 0.02 to 0.05 mV. The latch's
+own noise, divided by G, adds 0.04 to 0.07 mV. The row allows 0.6 mV, so C needs no
+more than the parasitic capacitance of the outputs, and the fall before the latch
+fires can be traded for charge, as the 0.15 um latch devices do.
 
 Power-down
 ----------
@@ -127,25 +139,25 @@ Device sizes
 ================= ============== ============== =====================================
 Instance          Device         W/L (um)       Function
 ================= ============== ============== =====================================
-MB                nfet_01v8      2/2            bias diode on IBIAS
+MB                nfet_01v8      1.6/2          bias diode on IBIAS
 MPD               nfet_01v8      1/0.5          holds the bias gate low in power-down
-MT1 to MT4        nfet_01v8      2/2            preamplifier tail mirror, 20 uA
+MT1 to MT4        nfet_01v8      2/2            preamplifier tail mirror, 25 uA
 MSW               nfet_01v8      4/0.15         tail switch, on while CLK is high
-MSP, MSN          nfet_01v8      4/0.15         open the tail once the latch decides
+MSP, MSN          nfet_01v8      1/0.15         open the tail once the latch decides
 MINP, MINN        nfet_01v8_lvt  28/0.5, nf=4   preamplifier input pair
 MPP, MPN          pfet_01v8      0.5/0.15       precharge the preamplifier outputs
-MCP               pfet_01v8      1/0.25         clock inverter
-MCN               nfet_01v8      0.5/0.15       clock inverter
-ML0               pfet_01v8      2/0.15         latch tail
-MLP, MLN          pfet_01v8      2/0.3          latch input pair
-MXP1, MXP2        pfet_01v8      1/0.3          cross-coupled pair
-MXN1, MXN2        nfet_01v8      0.5/0.3        cross-coupled pair
+MCP               pfet_01v8      0.5/0.25       clock inverter
+MCN               nfet_01v8      0.42/0.15      clock inverter
+ML0               pfet_01v8      1/0.15         latch tail
+MLP, MLN          pfet_01v8      2/0.15         latch input pair
+MXP1, MXP2        pfet_01v8      1/0.15         cross-coupled pair
+MXN1, MXN2        nfet_01v8      0.5/0.15       cross-coupled pair
 MR1, MR2          nfet_01v8      0.42/0.15      reset of set and reset to VSSA
-MI1, MI3          pfet_01v8      0.84/0.25      output inverters
+MI1, MI3          pfet_01v8      0.42/0.25      output inverters
 MI2, MI4          nfet_01v8      0.42/0.15      output inverters
-MS1, 2, 5, 6      pfet_01v8      0.84/0.25      SR latch
-MS3, 4, 7, 8      nfet_01v8      0.84/0.15      SR latch
-CAP, CAN          cap_mim_m3_1   2 x 2          on the preamplifier outputs, to VSSA
+MS1, MS5          pfet_01v8      0.84/0.25      SR latch, raise OUTP and OUTN
+MS2, MS6          pfet_01v8      0.42/0.25      SR latch
+MS3, 4, 7, 8      nfet_01v8      0.42/0.15      SR latch
 CLT               cap_mim_m3_1   4 x 4          on the latch tail, to VSSA
 CNP, CNN          cap_mim_m3_1   2 x 2          on the NAND stack nodes
 ================= ============== ============== =====================================
@@ -153,93 +165,45 @@ CNP, CNN          cap_mim_m3_1   2 x 2          on the NAND stack nodes
 Results
 -------
 
-All figures are from the schematic, taken on 2026-12-25. Noise comes from
-``signoff sim signoff/rhinocal.toml comparator_noise --corner C`` (the row's
-temperatures -20 and 85 C, and ``--at temp=27`` at tt). The offset comes from
-``signoff sim signoff/rhinocal.toml comparator_offset --corner tt --samples 16``
-(seeds 1 to 16), and the offset without mismatch from the same deck with the
-mismatch switch off. The transient figures come from
-``benches/blocks/comparator_tran.sp``, run by ``signoff sim`` through a
-configuration that includes signoff/rhinocal.limits.toml and
-signoff/converter.toml and lists that deck as bench comparator_tran. That bench is
-not part of sign-off.
+Block figures of the extracted cell, 2026-12-25. Noise, offset and the offset without
+mismatch come from ``signoff run signoff/comparator.toml`` (noise at the row's
+temperatures -20 and 85 C; offset over seeds 1 to 16 at tt). The transient figures
+come from ``benches/blocks/comparator_tran.sp``, run by ``signoff sim`` through a
+configuration that includes signoff/rhinocal.limits.toml and signoff/converter.toml
+and lists that deck as bench comparator_tran. That bench is not part of sign-off.
 
 =========================================== =========== ================================
 Figure                                      Value       Corner
 =========================================== =========== ================================
-Input-referred noise (noise_mv)             0.145 mV    tt, 1.8 V, -20 C
-                                            0.180 mV    tt, 1.8 V, 27 C
-                                            0.231 mV    tt, 1.8 V, 85 C
-                                            0.137 mV    ss, 1.62 V, -20 C
-                                            0.217 mV    ss, 1.62 V, 85 C
-                                            0.154 mV    ff, 1.98 V, -20 C
-                                            0.246 mV    ff, 1.98 V, 85 C
-Preamplifier gain when the latch fires      17.8 to     all of the above
-                                            29.0
-Offset, sigma of 16 samples (offset_mv)     2.48 mV     tt, 1.8 V, 27 C
-Offset, mean of 16 samples                  -0.35 mV    tt, 1.8 V, 27 C
-Offset without mismatch                     0.034 mV    tt, 1.8 V, 27 C
-Resolve time, 1.15 mV after a decision of   7.74 ns     ss, 1.62 V, -20 C
-the other sign (resolve_ns)                 6.49 ns     tt, 1.8 V, 27 C
-                                            5.58 ns     ff, 1.98 V, 85 C
+Input-referred noise (noise_mv)             0.162 mV    tt, 1.8 V, -20 C
+                                            0.271 mV    tt, 1.8 V, 85 C
+                                            0.149 mV    ss, 1.62 V, -20 C
+                                            0.246 mV    ss, 1.62 V, 85 C
+                                            0.182 mV    ff, 1.98 V, -20 C
+                                            0.303 mV    ff, 1.98 V, 85 C
+Preamplifier gain when the latch fires      9.1 to      all of the above
+                                            24.3
+Offset, sigma of 16 samples (offset_mv)     2.24 mV     tt, 1.8 V, 27 C
+Offset, mean of 16 samples                  -1.50 mV    tt, 1.8 V, 27 C
+Offset without mismatch                     -0.137 mV   tt, 1.8 V, 27 C
+Resolve time, 1.15 mV after a decision of   8.01 ns     ss, 1.62 V, -20 C
+the other sign (resolve_ns)                 6.43 ns     tt, 1.8 V, 27 C
+                                            5.21 ns     ff, 1.98 V, 85 C
 Wrong decisions in 17 strobes (errors)      0           tt, ss, ff
-VDDA current while strobing at 16 MHz       2.92 uA     tt, 1.8 V, 27 C
-                                            2.95 uA     ss, 1.62 V, -20 C
-                                            3.00 uA     ff, 1.98 V, 85 C
-Power-down current, PD high, CLK low        3.2 nA      ff, 1.98 V, 85 C
+VDDA current while strobing at 16 MHz       3.34 uA     tt, 1.8 V, 27 C
+                                            3.28 uA     ss, 1.62 V, -20 C
+                                            3.52 uA     ff, 1.98 V, 85 C
+Power-down current, PD high, CLK low        5.7 nA      ff, 1.98 V, 85 C
 (pd_current_ua)
 =========================================== =========== ================================
 
 The resolve time is counted from CLK at half swing. It includes the integration of
-the preamplifier, 3.6 ns at tt and 4.6 ns at ss and -20 C (the window of the noise
-bench), and stays within the 10 ns that the bit cycle allows. The supply current of
-the transient bench counts a change of the SR latch at every strobe.
+the preamplifier, 3.0 ns at tt and -20 C and 3.8 ns at ss and -20 C (the window of the
+noise bench), and stays within the 10 ns that the bit cycle allows. The supply
+current of the transient bench counts a change of the SR latch at every strobe.
 
-The converter's benches ran on 2026-12-25 with this schematic, the extracted array
-and every other cell from its schematic (``signoff sim signoff/rhinocal.toml BENCH
---corner C``).
-
-=============================== ====== ========================== ===============
-Row (figure)                    Corner Value                      Limit
-=============================== ====== ========================== ===============
-power (ramp.power_uw)           tt     44.68 uW                   225 uW
-function_tt (fit_error_lsb)     tt     0.481 LSB                  1 LSB
-function_corners                ss     0.481 LSB                  1 LSB
-                                ff     0.600 LSB
-wake (wake_us)                  tt     1.198 us, settled code 643 2 us
-                                ss     1.198 us, settled code 643
-                                ff     1.198 us, settled code 643
-powerdown_current (sleep, 85 C) tt     0.0012 uA                  2 uA
-                                ss     0.0009 uA
-                                ff     0.0029 uA
-settle_residue                  tt     0.0047 LSB                 0.25 LSB
-                                ss     0.0044 LSB
-device_voltage_core (settle)    tt     1.928 V                    1.98 V
-                                ss     1.762 V
-                                ff     2.124 V (pending)
-sampling_droop                  tt     0.0021 LSB                 0.25 LSB
-                                ss     0.0017 LSB
-sampling_hd3                    tt     -74.16 dBc                 -68 dBc
-                                ss     -79.97 dBc
-device_voltage (sampling)       tt     1.935 V                    1.98 V
-                                ss     1.808 V
-                                ff     2.122 V (pending)
-dnl (model, 4 samples)          tt     0.082 LSB                  0.5 LSB
-                                ss     0.077 LSB
-                                ff     0.103 LSB
-sndr (model, worst of 4)        tt     60.21 dB                   56 dB (58 dB
-                                ss     60.44 dB                   stretch)
-                                ff     60.06 dB
-=============================== ====== ========================== ===============
-
-The comparator no longer sets either device-voltage figure at tt or ss. At tt the
-largest pairs are a dac_driver device in the settle bench and cm_switch M11 in the
-sampling bench. At ss the sampling figure is set by cm_switch M1 against the
-undershoot of CM_EN, driven by a kit buffer, at its rising edge (-0.188 V); the same
-bench with the former comparator read -0.138 V at that edge and 1.792 V in all. At
-ff, where both rows stand in signoff/pending, the preamplifier outputs rise 0.142 V
-above VDDA as the pair turns on at each strobe and set the sampling figure, against
-0.153 V after each reset with the former preamplifier.
+The converter's rows with this cell extracted are in the README's results table and
+in doc/datasheet.rst, from the fresh-clone CI run named there.
 
 Noise estimate
 --------------
@@ -278,23 +242,25 @@ integrated and divided by G. Noise added during regeneration is left out.
 Corner             T (ns)   ΔV (V)   G      Preamp.  Reset    Latch    noise_mv
                                             (mV)     (mV)     (mV)     (mV)
 ================== ======== ======== ====== ======== ======== ======== ========
-tt, 1.8 V, -20 C   3.94     1.11     28.4   0.140    0.017    0.034    0.145
-tt, 1.8 V, 27 C    3.60     1.02     23.5   0.173    0.023    0.046    0.180
-tt, 1.8 V, 85 C    3.18     0.91     18.3   0.218    0.032    0.067    0.231
-ss, 1.62 V, -20 C  4.62     1.13     29.0   0.132    0.016    0.031    0.137
-ss, 1.62 V, 85 C   3.75     0.93     18.8   0.206    0.029    0.063    0.217
-ff, 1.98 V, -20 C  3.38     1.09     27.8   0.148    0.019    0.036    0.154
-ff, 1.98 V, 85 C   2.72     0.88     17.8   0.232    0.035    0.072    0.246
+tt, 1.8 V, -20 C   2.99     0.85     21.6   0.157    0.022    0.035    0.162
+tt, 1.8 V, 85 C    2.26     0.59     11.8   0.256    0.047    0.074    0.271
+ss, 1.62 V, -20 C  3.78     0.95     24.3   0.145    0.019    0.031    0.149
+ss, 1.62 V, 85 C   2.97     0.69     13.9   0.234    0.039    0.065    0.246
+ff, 1.98 V, -20 C  2.26     0.71     17.9   0.174    0.027    0.044    0.182
+ff, 1.98 V, 85 C   1.61     0.46     9.1    0.292    0.062    0.052    0.303
 ================== ======== ======== ====== ======== ======== ======== ========
 
-The bench also prints the frozen tail current (16.2 to 17.0 uA), g_m (164 to 216 uS)
-and C (26.2 to 33.0 fF).
+These are the extracted cell's, from ``signoff run signoff/comparator.toml`` on
+2026-12-25. The bench also prints the frozen tail current (15.5 to 18.0 uA), g_m
+(156 to 229 uS) and C (28.8 to 33.4 fF).
 
 Transient comparison
 ~~~~~~~~~~~~~~~~~~~~
 
-``benches/blocks/comparator_noise_tran.sp`` puts the preamplifier's noise back
-into a transient as a white voltage in series with INP. Its density is the white
+This comparison was made once, on the schematic with the sizes it had before the
+power work on the extraction (latch devices 0.3 um long, CAP and CAN on the outputs,
+a 20 uA tail). ``benches/blocks/comparator_noise_tran.sp`` puts the preamplifier's
+noise back into a transient as a white voltage in series with INP. Its density is the white
 floor of the input-referred spectrum of the frozen preamplifier, 14.9 nV/√Hz at
 100 MHz (tt, 1.8 V, 27 C), held in 20 ps steps of a trrandom source. The
 differential input steps through nine levels from -0.4 to +0.4 mV, 30 strobes at
@@ -338,26 +304,27 @@ high). It fails when the decisions do not follow the input, when the offset lies
 outside the range or when the bracket is wider than 20 uV.
 
 The row comparator_offset holds the sigma over 16 fixed-seed samples at tt to 3 mV,
-so that the 18 mV of calibration headroom is 6 sigma. The samples lie between
--3.66 and +5.41 mV. The input pair sets them: with every latch device of twice the
-area the samples moved by less than 0.5 mV, and with the pair at 28/0.35 um they
-grew by the ratio of the square roots of the areas, to a sigma of 3.04 mV
-(doc/notes/comparator-offset-pair-length.rst).
+so that the 18 mV of calibration headroom is 6 sigma. On the extracted cell the
+samples lie between -5.40 and +1.66 mV, with a sigma of 2.24 mV (``signoff run
+signoff/comparator.toml``, 2026-12-25). The input pair sets them: on the schematic
+with every latch device of twice the area the samples moved by less than 0.5 mV, and
+with the pair at 28/0.35 um they grew by the ratio of the square roots of the areas,
+to a sigma of 3.04 mV (doc/notes/comparator-offset-pair-length.rst).
 
 Integration
 -----------
 
-- CLK drives the gates of MPP, MPN, MSW, MCP and MCN. The testbenches and adc_core
-  drive it with a sky130_fd_sc_hd__clkbuf_4 on VCCD. Its capacitance was not
-  measured again for this version.
+- CLK drives the gates of MPP, MPN, MSW, MCP and MCN, with 7.0 fF of wiring in the
+  extraction. The testbenches and adc_core drive it with a sky130_fd_sc_hd__clkbuf_4
+  on VCCD.
 - Each output is loaded with 5 fF in the testbenches.
 - The preamplifier has no static operating point to settle after IBIAS and PD are
-  released, only the bias gate with the 1 pF of the bias source. The wake bench at tt
-  gave the same 1.198 us as with the former preamplifier, and so did ss and ff.
+  released, only the bias gate with the 1 pF of the bias source. The wake bench gives
+  the same 1.198 us with the extracted cell as with the former static preamplifier.
 - Each strobe moves the drains of the input pair by more than 1 V, and part of that
   reaches the top plates through the pair's gate capacitance. The outputs return to
-  VDDA in the low half. The settle and sampling benches show residues of 0.005 LSB
-  and less at tt and ss.
+  VDDA in the low half. The settle and sampling benches show residues of 0.007 LSB
+  and less at tt, ss and ff with the extracted cell.
 
 Layout
 ------
@@ -367,7 +334,7 @@ comparator`` (``layout/comparator.mk``) runs Magic on it and writes
 ``build/comparator/comparator.gds``. Every transistor finger and each MIM capacitor
 is one instance of the kit's device generator (the sky130 procedures that the kit's
 magicrc loads), and the script places them and draws the taps, wiring and labels.
-The cell is 24.7 by 35.7 um.
+The cell is 24.7 by 36.5 um.
 
 .. image:: comparator.png
    :width: 100%
@@ -380,16 +347,15 @@ Floorplan
 ~~~~~~~~~
 
 The cell is mirrored about a vertical axis. The set side (MLP, MXP1, MXN1, MR1, MPN,
-CAN, MI1, MI2, MS1 to MS4, CNP) lies left of it and the reset side right of it, so
+MI1, MI2, MS1 to MS4, CNP) lies left of it and the reset side right of it, so
 that each device of one side faces its partner of the other. Three regions are
 stacked, with CLT over the top:
 
 ============================ ================================================================
 Region                       Content
 ============================ ================================================================
-preamplifier, p-tap ring     input pair row with CAN and CAP beside it; below it MPD, the tail
-                             mirror MT1, MT2, MB, MT3, MT4 on one gate bar, and MSW, MSP, MSN
-                             in series at the right
+preamplifier, p-tap ring     input pair row; below it MPD, the tail mirror MT1, MT2, MB, MT3,
+                             MT4 on one gate bar, and MSW, MSP, MSN in series at the right
 latch nfets, p-tap ring      MXN, MR, MI and MS nfets in one row under the channel, MCN at the
                              right end, the clk_n line under the row, CNP and CNN below it
 pfets, n-well with n-tap     MXP, MPP, MPN, MI and MS pfets in one row over the channel, MCP at
@@ -401,7 +367,7 @@ A B B A B A A B (A of MINP, B of MINN), between two dummies whose gate, drain an
 source are on VSSA. Both centroids lie on the axis, and the mirror maps every A
 finger onto a B finger with the same surroundings. The drains face outwards and the
 sources inwards. The A gates are contacted on top (INP) and the B gates at the bottom
-(INN). ML0 is drawn as two halves of 1/0.15 um, one on each side of the axis.
+(INN). ML0 is drawn as two halves of 0.5/0.15 um, one on each side of the axis.
 
 Tap rings are on local interconnect, so met1 crosses them freely. The outer side of
 each ring carries a met1 rail (VSSA at the bottom of the preamplifier and under the
@@ -426,6 +392,13 @@ opposite cross-coupled gates, low on their own side and high on the other (throu
 met4 and met1). Without them the layout had an offset of 1.19 mV without mismatch
 (doc/notes/comparator-layout-systematic-offset.rst).
 
+The SR latch's outputs cross over the top of the cell, OUTP in met3 above the VDDA
+rail and OUTN 1.3 um higher, with a met3 line on VDDA between them. Side by side at
+0.4 um the two shared 2.24 fF, and in the converter the output that rose first lifted
+the other 0.2 V above VDDA (doc/notes/comparator-extracted-in-converter.rst); with the
+VDDA line they share 0.86 fF. CLT sits 1.34 um above OUTN, as the MIM spacing rule
+asks.
+
 Every port is labelled on metal in the top cell:
 
 ====== ============ ===========================================
@@ -438,8 +411,8 @@ PD     met1         gate of MPD
 CLK    met2         vertical at the right edge
 INP    met1         gate bar above the input row
 INN    met1         gate bar below the input row
-OUTP   met3         line over the top
-OUTN   met3         line over the top
+OUTP   met3         lower line over the top
+OUTN   met3         upper line over the top
 ====== ============ ===========================================
 
 Checks and results
@@ -450,44 +423,45 @@ kit's KLayout deck and Magic's full rules, LVS by Magic and netgen against
 ``build/xschem/comparator.spice``, extraction with parasitics ``c``, the planted
 fault, and the rows below on the extracted netlist at the converter's corners. The
 dummies drop out of the match as shorted devices, and netgen adds the fingers of
-each input device and both halves of ML0. The run took 2.6 minutes on the clock and
-2.5 CPU-minutes with ``-j 1`` (2026-12-25). DRC, LVS, extraction and the fault passed.
+each input device and both halves of ML0. DRC, LVS, extraction and the fault passed
+(SIGNOFF PASS, 2026-12-25).
 
 ================================ ============= ============= ==================================
 Figure                           Schematic     Layout        Row
 ================================ ============= ============= ==================================
-Offset without mismatch          0.034 mV      -0.046 mV     comparator_offset_systematic
-Offset, sigma of 16 samples      2.48 mV       2.23 mV       comparator_offset, at most 3 mV
-Offset, mean of 16 samples       -0.35 mV      0.89 mV
-Offset, range of 16 samples      -3.66 to      -3.88 to
-                                 +5.41 mV      +6.11 mV
-Noise, tt, -20/85 C (mV)         see above     0.119/0.188   comparator_noise, at most 0.6 mV
-Noise, ss, -20/85 C (mV)         see above     0.113/0.178
-Noise, ff, -20/85 C (mV)         see above     0.125/0.199
+Offset without mismatch          0.040 mV      -0.137 mV     comparator_offset_systematic
+Offset, sigma of 16 samples      2.60 mV       2.24 mV       comparator_offset, at most 3 mV
+Offset, mean of 16 samples       -0.34 mV      -1.50 mV
+Offset, range of 16 samples      -3.56 to      -5.40 to
+                                 +5.73 mV      +1.66 mV
+Noise, tt, -20/85 C (mV)         0.212/0.363   0.162/0.271   comparator_noise, at most 0.6 mV
+Noise, ss, -20/85 C (mV)         0.195/0.327   0.149/0.246
+Noise, ff, -20/85 C (mV)         0.239/0.422   0.182/0.303
 ================================ ============= ============= ==================================
 
-The offsets come from ``signoff sim signoff/comparator.toml comparator_offset
---corner tt`` with ``--samples 0`` and ``--samples 16`` (seeds 1 to 16), with
-``--schematic`` for the schematic, on 2026-12-25, with the device sizes given above.
-The layout draws every finger as its own device with its own mismatch draw, so a
-seed gives different samples on the schematic and on the layout, and the two spreads
-agree within what 16 samples can tell. The noise figures of the layout come
-from the fresh-clone CI run of commit 12276b3 (``signoff run
-signoff/comparator.toml``, 2026-12-25), whose noise deck sums the latch term over
-every device (doc/notes/comparator-noise-device-names.rst).
+The figures come from ``signoff sim signoff/comparator.toml comparator_offset
+--corner tt`` with ``--samples 0`` and ``--samples 16`` (seeds 1 to 16) and
+``signoff sim signoff/comparator.toml comparator_noise --corner tt,ss,ff``, each with
+``--schematic`` for the schematic, and from ``signoff run signoff/comparator.toml`` for
+the layout, on 2026-12-25 with the device sizes given above. The layout draws every
+finger as its own device with its own mismatch draw, so a seed gives different samples
+on the schematic and on the layout, and the two spreads agree within what 16 samples
+can tell. The schematic has no wiring on the preamplifier outputs, which then carry
+16 to 18 fF instead of 29 to 33 fF, so it integrates over a shorter window and its
+noise is higher.
 
 The extraction gives each net this wiring capacitance, at nominal for every corner:
 
 ================== ========== ================== ==========
 Net                fF         Net                fF
 ================== ========== ================== ==========
-amp_p, amp_n       13.4, 13.5 set, reset         5.2, 5.4
-tail               19.9       latch_p, latch_n   0.9, 0.9
+amp_p, amp_n       12.3, 12.4 set, reset         5.2, 5.4
+tail               19.9       latch_p, latch_n   1.0, 1.0
 INP, INN           4.5, 4.7   latch_tail         5.3
-CLK                7.2        set_buf_n,         6.8, 5.3
+CLK                7.0        set_buf_n,         6.9, 5.4
                               reset_buf_n
-clk_n              5.3        OUTP, OUTN         6.5, 6.7
-IBIAS              7.2
+clk_n              5.1        OUTP, OUTN         6.6, 6.8
+IBIAS              7.1
 ================== ========== ================== ==========
 
 set_buf_n runs across the preamplifier to MSP and reset_buf_n only to MSN, which
@@ -501,16 +475,25 @@ line to the gate line on its own side of the axis instead of crossing over, so e
 latch output drives the gates of its own cross-coupled pair. It is rebuilt by
 ``make comparator``, and LVS finds MXP1, MXP2, MXN1 and MXN2 wired differently.
 
+Two more slips are planted in the layout script for the converter's configuration,
+signoff/rhinocal.toml, where the converter benches run on the extraction:
+``tests/faults/comparator_pair_area.patch`` draws every input finger 0.15 um long, and
+the offset sigma over the 16 seeds read 3.85 mV against the 3 mV of comparator_offset;
+``tests/faults/comparator_pair_length.patch`` draws only the INN fingers 0.15 um long,
+which gives systematic offsets of 23 to 132 mV in size across the corners, and the model's
+sndr fell below 56 dB in 8 of its 12 runs (``signoff sim`` on patched copies,
+2026-12-25). Whether 16 fixed seeds catch the first slip depends on the draws: it
+raises the expected sigma to only about 1.2 to 1.3 times the limit, and on an earlier
+layout the same seeds gave 2.56 mV (doc/notes/comparator-extracted-in-converter.rst).
+
 Use in the converter
 ~~~~~~~~~~~~~~~~~~~~
 
-The converter benches run on the comparator's schematic. With the layout key in
-signoff/converter.toml they ran on its extraction in the fresh-clone CI run of commit
-12276b3, and every row but two held: device_voltage read 2.005 V at tt, where OUTP
-and OUTN of the extracted cell rise 0.2 V above VDDA for about 50 ps at each edge,
-and the power row read 45.95 uW against 44.68 uW on the schematic. The planted pair
-faults, drawn in the layout script, were not caught there. The findings are in
-doc/notes/comparator-extracted-in-converter.rst, and the item stands in
-signoff/pending as ``comparator-in-converter``. The extracted netlist keeps the
-schematic's ports, their order and the inner net names, so probes such as
-``v(xcmp.amp_p)`` work on it too.
+signoff/converter.toml gives the comparator its layout key, so every converter bench
+runs on the extracted comparator beside the extracted array, and the comparator
+faults of signoff/rhinocal.toml are drawn in the layout script. The extracted netlist
+keeps the schematic's ports, their order and the inner net names, so probes such as
+``v(xcmp.amp_p)`` work on it too. The first run of the converter on the extraction
+found the outputs' overshoot, a power 1.3 uW above the schematic's and a resolve time
+of 11.09 ns at ss; the mends are in doc/notes/comparator-extracted-in-converter.rst and
+doc/notes/comparator-power-extracted.rst.

@@ -8,7 +8,8 @@ the extracted array and the schematics of every other block, with the run folder
 under ``build/``. The figures below come from runs made before M10 of each sampler
 became a thick-oxide device (doc/notes/device-voltage-mend.rst) and before the
 comparator's static preamplifier was replaced by the dynamic one (doc/comparator.rst),
-and neither sweep has been run since.
+and neither sweep has been run since. Both include signoff/converter.toml, so their
+next runs will simulate the extracted comparator as well.
 
 Crossings
 ---------

@@ -147,9 +147,10 @@ set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
 set lvt sky130_fd_pr__nfet_01v8_lvt
 
-# input pair and latch lengths as in the schematic, and the input finger pitch
+# input pair and latch lengths as in the schematic, and the input finger pitch; the
+# latch regenerates faster at 0.15 um, and its offset is divided by the preamplifier gain
 set input_l 0.5
-set latch_l 0.3
+set latch_l 0.15
 set pitch 1.4
 
 set edge 12.0
@@ -160,24 +161,27 @@ set clkn_y 5.5
 set amp_n_y -2.2
 set amp_p_y -3.0
 set floor -14.3
+# the NAND output line, 0.3 um clear of the CLK line below it
+set nand_y 9.82
 
 # one half of the latch, its inverter and its NAND, mirrored by s; s = -1 draws the set side
 proc half {s} {
-    global nfet pfet dev vssa vdda clk_y clkn_y amp_n_y amp_p_y latch_l
+    global nfet pfet dev vssa vdda clk_y clkn_y amp_n_y amp_p_y latch_l nand_y
     set side [expr {$s < 0 ? "p" : "n"}]
 
     # devices: a row of nfets under the channel, two rows of pfets above it
     device MXN$side $nfet 0.5 $latch_l [expr {$s * 2.0}] 6.2 top
     device MR$side $nfet 0.42 0.15 [expr {$s * 3.4}] 6.2 top
     device MIN$side $nfet 0.42 0.15 [expr {$s * 6.0}] 6.2 top
-    device MSN1$side $nfet 0.84 0.15 [expr {$s * 7.4}] 6.2 top
-    device MSN2$side $nfet 0.84 0.15 [expr {$s * 8.8}] 6.2 top
+    device MSN1$side $nfet 0.42 0.15 [expr {$s * 7.4}] 6.2 top
+    device MSN2$side $nfet 0.42 0.15 [expr {$s * 8.8}] 6.2 top
     device MXP$side $pfet 1 $latch_l [expr {$s * 2.0}] 9.4 bottom
     device MPA$side $pfet 0.5 0.15 [expr {$s * 3.4}] 9.4 bottom
-    device MIP$side $pfet 0.84 0.25 [expr {$s * 6.0}] 9.4 bottom
+    device MIP$side $pfet 0.42 0.25 [expr {$s * 6.0}] 9.4 bottom
     device MSP1$side $pfet 0.84 0.25 [expr {$s * 7.4}] 9.4 bottom
-    device MSP2$side $pfet 0.84 0.25 [expr {$s * 8.8}] 9.4 bottom
-    device ML$side $pfet 2 $latch_l [expr {$s * 2.0}] 11.0 top
+    device MSP2$side $pfet 0.42 0.25 [expr {$s * 8.8}] 9.4 bottom
+    # the latch input pfet at 0.15 um fires at a smaller fall of the preamplifier outputs
+    device ML$side $pfet 2 0.15 [expr {$s * 2.0}] 11.0 top
 
     # supplies
     foreach name [list MXN$side MR$side MIN$side] {tie $name inner $vssa}
@@ -249,10 +253,10 @@ proc half {s} {
     via1 $p [middle MSP1$side]
     set out [expr {($n + $p) / 2}]
     vwire metal2 $out [middle MSN1$side] 15.0 0.19
-    via2 $out [middle MSP1$side]
+    via2 $out $nand_y
     set p2 [strip MSP2$side outer]
-    stack $p2 [middle MSP2$side]
-    hwire metal3 [middle MSP1$side] $out $p2 0.3
+    stack $p2 $nand_y
+    hwire metal3 $nand_y $out $p2 0.3
 
     # NAND stack node with its capacitor to VSSA
     set a [strip MSN1$side outer]
@@ -281,16 +285,16 @@ set outp [half -1]
 set outn [half 1]
 
 # latch tail: the clocked pfet split about the axis
-device ML0p $pfet 1 0.15 -0.6 11.0 bottom
-device ML0n $pfet 1 0.15 0.6 11.0 bottom
+device ML0p $pfet 0.5 0.15 -0.6 11.0 bottom
+device ML0n $pfet 0.5 0.15 0.6 11.0 bottom
 tie ML0p inner $vdda
 tie ML0n inner $vdda
 foreach name {MLp MLn ML0p ML0n} {stack [strip $name outer] 11.5}
 hwire metal3 11.5 [strip MLp outer] [strip MLn outer] 0.3
 
 # clock inverter, at the end of the reset side's rows
-device MCN $nfet 0.5 0.15 10.2 6.2 top
-device MCP $pfet 1 0.25 10.2 9.4 bottom
+device MCN $nfet 0.42 0.15 10.2 6.2 top
+device MCP $pfet 0.5 0.25 10.2 9.4 bottom
 tie MCN inner $vssa
 tie MCP inner $vdda
 gate_wire 10.2 MCN MCP
@@ -342,16 +346,27 @@ rect metal1 0.47 $low 0.73 $high
 hwire metal1 $high 0.6 -0.6 0.26
 stack -0.6 $high
 
-# SR latch cross-coupling over the top
-via2 $outp 14.8
-hwire metal3 14.8 $outp 8.1 0.3
-via2 8.1 14.8
-vwire metal2 8.1 8.45 14.8 0.14
-vwire metal2 $outn [middle MSP1n] 15.5 0.19
-via2 $outn 15.5
-hwire metal3 15.5 $outn -8.1 0.3
-via2 -8.1 15.5
-vwire metal2 -8.1 8.45 15.5 0.14
+# SR latch cross-coupling over the top, with a VDDA line between the two outputs: side by
+# side at 0.4 um they shared 2.2 fF, and the output that rose first lifted the other
+# 0.2 V above VDDA before its pfet held it
+set outp_y 14.8
+set shield_y 15.45
+set outn_y 16.1
+via2 $outp $outp_y
+hwire metal3 $outp_y $outp 8.1 0.3
+via2 8.1 $outp_y
+vwire metal2 8.1 8.45 $outp_y 0.14
+vwire metal2 $outn [middle MSP1n] $outn_y 0.19
+via2 $outn $outn_y
+hwire metal3 $outn_y $outn -8.1 0.3
+via2 -8.1 $outn_y
+vwire metal2 -8.1 8.45 $outn_y 0.14
+hwire metal3 $shield_y -7.6 7.6 0.3
+foreach x {-3.5 3.5} {
+    via1 $x [expr {$vdda + 0.2}]
+    vwire metal2 $x [expr {$vdda + 0.2}] $shield_y 0.2
+    via2 $x $shield_y
+}
 
 # preamplifier input pair: A fingers take INP and drive amp_n, B fingers take INN and
 # drive amp_p. The order D A B B A B A A B D, drains facing outwards, maps each kind onto
@@ -409,29 +424,12 @@ foreach side {-1 1} {
     hwire metal2 -0.6 $x [expr {$side * 2.9}] 0.14
 }
 
-# output capacitors to VSSA, each fed from the end of its upper line, bottom plates
-# to the ring straps
-set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 2 l 2]
-foreach side {-1 1} name {CAN CAP} {
-    box values 0 0 0 0
-    if {$side < 0} {
-        getcell $cell h child 0 0 parent -9.5um -2.5um
-    } else {
-        getcell $cell child 0 0 parent 9.5um -2.5um
-    }
-    identify $name
-    set end [expr {$side * ($reach + 0.7)}]
-    hwire metal3 $amp_n_y [expr {$side * $reach}] $end 0.34
-    via3 $end $amp_n_y
-    hwire metal4 $amp_n_y $end [expr {$side * 8.4}] 0.4
-    hwire metal1 -2.5 [expr {$side * 12.0}] [expr {$side * 10.6}] 0.26
-    stack [expr {$side * 10.6}] -2.5
-}
-
-# tail mirror with the bias diode in its middle, all gates on one bar
-foreach name {MT1 MT2 MB MT3 MT4} x {-6.4 -3.2 0 3.2 6.4} {
+# tail mirror with the bias diode in its middle, all gates on one bar; the diode is
+# 1.6 um wide and flush with the others at the top, so the four 2 um devices give 25 uA
+foreach name {MT1 MT2 MT3 MT4} x {-6.4 -3.2 3.2 6.4} {
     device $name $nfet 2 2 $x -11.6 top
 }
+device MB $nfet 1.6 2 0 -11.2 top
 foreach name {MT1 MT2 MT3 MT4} {
     set outer [strip $name outer]
     set inner [strip $name inner]
@@ -459,8 +457,11 @@ rect metal1 -9.915 $floor -9.685 -10.35
 rect metal1 -8.945 -11.4 -8.655 $dev(MPD,gate)
 
 # tail switch and the two stop switches in series
-foreach name {MSW MSP MSN} x {8.6 9.8 11.0} {
-    device $name $nfet 4 0.15 $x -13.6 top
+# the stop switches carry 20 uA with little drop at 1 um; their gates swing with the
+# decision in every strobe, so they are no wider
+device MSW $nfet 4 0.15 8.6 -13.6 top
+foreach name {MSP MSN} x {9.8 11.0} {
+    device $name $nfet 1 0.15 $x -13.6 top
 }
 rect metal1 [expr {8.6 + 0.105}] -13.6 [expr {9.8 - 0.105}] -13.3
 rect metal1 [expr {9.8 + 0.105}] -13.6 [expr {11.0 - 0.105}] -13.3
@@ -477,17 +478,18 @@ via2 11.7 -8.95
 hwire metal3 -8.3 [expr {[strip MINp outer] - 0.025}] 9.8 0.3
 hwire metal3 -7.65 [expr {[strip MINn outer] + 0.025}] 11.0 0.3
 
-# latch tail capacitor over the top: its top plate down to the tail line on the axis,
-# its bottom plate to the VSSA rail on the reset side
+# latch tail capacitor over the top, 1.34 um clear of the OUTN line: its top plate down
+# to the tail line on the axis, its bottom plate to the VSSA rail on the reset side
+set clt_y 19.9
 set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 4 l 4]
 box values 0 0 0 0
-getcell $cell child 0 0 parent 0um 19.1um
+getcell $cell child 0 0 parent 0um ${clt_y}um
 identify CLT
 via3 0 11.5
-rect metal4 -0.2 11.5 0.2 17.6
-via2 2.7 19.1
-hwire metal2 19.1 2.7 4.6 0.28
-vwire metal2 4.6 0.25 19.1 0.2
+rect metal4 -0.2 11.5 0.2 [expr {$clt_y - 1.5}]
+via2 2.7 $clt_y
+hwire metal2 $clt_y 2.7 4.6 0.28
+vwire metal2 4.6 0.25 $clt_y 0.2
 via1 4.6 0.25
 
 # rings and rails
@@ -507,8 +509,8 @@ rail [expr {-$edge - 0.17}] [expr {$edge + 0.17}] $vdda
 label_on metal1 VSSA 0 0.2
 label_on metal1 VDDA 0 14.1
 label_on metal2 CLK 11.7 5.0
-label_on metal3 OUTP 0 14.8
-label_on metal3 OUTN 0 15.5
+label_on metal3 OUTP 0 $outp_y
+label_on metal3 OUTN 0 $outn_y
 label_on metal1 INP 0 $dev(I1,gate)
 label_on metal1 INN 0 $dev(I2,gate)
 label_on metal1 IBIAS 0 $bar

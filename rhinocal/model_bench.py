@@ -42,6 +42,15 @@ def render(template, header, netlist):
     return template.replace("$SIGNOFF_HEADER", str(header)).replace("$SIGNOFF_NETLIST", str(netlist))
 
 
+def at_trip(text, trip):
+    """Deck text with the comparator's trip input in V in place of $COMPARATOR_TRIP."""
+    if "$COMPARATOR_TRIP" not in text:
+        raise BenchError("template has no $COMPARATOR_TRIP")
+    if not math.isfinite(trip):
+        raise BenchError(f"comparator trip of {trip} V")
+    return text.replace("$COMPARATOR_TRIP", f"{trip:.9g}")
+
+
 def check_log(text, source="log"):
     """Raises on the first line in which ngspice reports an error or an aborted analysis."""
     for number, line in enumerate(text.splitlines(), 1):
@@ -204,7 +213,9 @@ def block_runs(folder, header, netlist, supply):
     run_deck(folder, "offset", header, netlist)
     blocks["comparator_offset"] = comparator_offset(folder / "offset_trials.txt")
 
-    noise_log = run_deck(folder, "noise", header, netlist)
+    # the noise is taken at the trip point, where the preamplifier is balanced whatever the offset
+    noise_text = at_trip(render((TEMPLATES / "noise.sp").read_text(), header, netlist), -blocks["comparator_offset"])
+    noise_log = run_text(folder, "noise", noise_text)
     blocks["comparator_noise"] = comparator_noise(read_figures(noise_log, ["noise_mv"], "noise.log"))
 
     run_deck(folder, "sampling", header, netlist)

@@ -17,12 +17,14 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "scripts")]
 import plot_calibration_range  # noqa: E402
-from rhinocal import calibration_range  # noqa: E402
+from rhinocal import calibration_range, merit  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
-# benches whose decks hold the whole converter or the array, so the extracted array is in them
+# benches whose decks hold the whole converter, so the extracted comparator and array are in them
 CONVERTER_BENCHES = {"ramp", "sleep", "wake", "sampling", "settle"}
+COMPARATOR_BENCHES = {"comparator_noise", "comparator_offset"}
+SAMPLE_RATE_HZ = 1e6
 MODEL_BENCHES = {"model"}
 LOGIC_BENCHES = {"logic", "reset"}
 FLOW_BENCHES = {"flow"}
@@ -61,18 +63,36 @@ def read_table(path):
 
 def view(bench):
     if bench == "agreement":
-        return "transistors and model, extracted array"
+        return "transistors and model, extracted comparator and array"
     if bench in MODEL_BENCHES:
-        return "model, extracted array, mismatch"
+        return "model, extracted comparator and array, mismatch"
     if bench in LOGIC_BENCHES:
         return "logic (Icarus)"
     if bench in FLOW_BENCHES:
         return "controller layout (OpenROAD)"
     if bench in CONVERTER_BENCHES:
-        return "transistors, extracted array"
+        return "transistors, extracted comparator and array"
+    if bench in COMPARATOR_BENCHES:
+        return "extracted comparator"
     if bench == "array":
         return "extracted array"
     return "schematic"
+
+
+def merit_lines(power, sndr_values):
+    """The Walden and Schreier figures of merit from the typical power row and the worst SNDR of the model."""
+    if power is None or not sndr_values:
+        raise DatasheetError("no power at tt or no sndr value for the figures of merit")
+    power_w = float(power["value"]) * 1e-6
+    sndr = min(float(row["value"]) for row in sndr_values)
+    where = min(sndr_values, key=lambda row: float(row["value"]))["where"]
+    walden = merit.walden_j(power_w, sndr, SAMPLE_RATE_HZ)
+    schreier = merit.schreier_db(power_w, sndr, SAMPLE_RATE_HZ)
+    return [f"Figures of merit at 1 MS/s from that power (transistors, extracted comparator and array, tt) and "
+            f"the worst SNDR after calibration of the model, {sndr:.2f} dB ({where}; model on block runs of the "
+            f"extracted comparator and array): Walden P / (2^ENOB f_s) = {walden * 1e15:.1f} fJ per conversion "
+            f"step, with ENOB = {merit.enob(sndr):.2f} bits; Schreier SNDR + 10 log10(f_s / 2P) = "
+            f"{schreier:.1f} dB.", ""]
 
 
 def row_benches(config_text):
@@ -322,8 +342,8 @@ def main():
              "The worst value of each row over the corners tt (1.8 V, 27 C), ss (1.62 V, -20 C, passives high) "
              "and ff (1.98 V, 85 C, passives low), and over the mismatch samples where the row has them. The "
              "View column says what was simulated. signoff marks rows of this configuration \"on the "
-             "schematic\", since its kind is models, although the array in the converter benches is the "
-             "extracted layout.", "",
+             "schematic\", since its kind is models, although the comparator and the array in the converter "
+             "benches are extracted layouts; the other blocks are schematics.", "",
              table(["Row", "Limit", "Worst", "Where", "View", "Status"], result_rows),
              "The drawn array alone (signoff run signoff/cdac.toml of the same run):", "",
              table(["Row", "Limit", "Worst", "Where", "View", "Status"], cdac_rows),
@@ -335,11 +355,12 @@ def main():
     if offsets:
         text += [f"The comparator offset is untrimmed. Over {len(offsets)} fixed-seed mismatch samples at tt its "
                  f"mean is {np.mean(offsets):.2f} mV and its sigma {np.std(offsets, ddof=1):.2f} mV "
-                 "(schematic comparator).", ""]
+                 "(extracted comparator).", ""]
     if power:
         text += [f"Power at 1 MS/s, 1.8 V, 27 C, typical: {float(power['value']):.1f} uW from VDDA, VREF and the "
-                 "bias current, on transistors with the extracted array (ramp bench). The controller's VCCD "
-                 "is not counted.", ""]
+                 "bias current, on transistors with the extracted comparator and array (ramp bench). The "
+                 "controller's VCCD is not counted.", ""]
+    text += merit_lines(power, [row for key, row in values.items() if key[0] == "sndr"])
 
     text += ["Linearity and SNDR", "------------------", "",
              "The model converts with the line capacitances of the extracted array, C_P, comparator offset and "

@@ -1,7 +1,8 @@
 * rhinocal-adc analog core, both sides
-* the arrays come from the extracted layout, with their top-plate and line wiring;
-* the remaining wire loads are estimates for the nets between the drawn array, the
-* drivers in a row along one edge and the other blocks, which are not drawn yet
+* the arrays and the comparator come from their extracted layouts, with the wiring
+* inside them; the remaining wire loads are estimates for the nets between the drawn
+* blocks, the drivers in a row along one edge and the other blocks, which are not
+* drawn yet
 
 .subckt adc_core VDDA VSSA VCCD VSSD VREF VCM IBIAS VINP VINN CLK CLK_CTL SAMPLE_CTL COMP_CLK_CTL CM_EN PD COMP_OUT
 + DP0 DP1 DP2 DP3 DP4 DP5 DP6 DP7 DP8 DP9 DP10 DP11 DP12 DP13 DP14 DP15 DP16 DP17 DP18 DP19

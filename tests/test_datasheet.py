@@ -81,3 +81,23 @@ def test_calibration_range_section_without_a_table_fails(tmp_path):
     (tmp_path / "spec" / "model" / "tt_sample_1").mkdir(parents=True)
     with pytest.raises(datasheet.plot_calibration_range.ModelError):
         datasheet.calibration_range_section(tmp_path, tmp_path, "test run")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_merit_lines_take_the_worst_sndr_either_way(order):
+    sndr = [{"row": "sndr", "where": "tt sample 1", "value": "60.2", "unit": "dB"},
+            {"row": "sndr", "where": "ff sample 3", "value": "59.0", "unit": "dB"}][::order]
+    text = " ".join(datasheet.merit_lines({"value": "45.0"}, sndr))
+    # 45 uW, 59.0 dB: ENOB 9.509, Walden 45e-6 / (2^9.509 * 1e6) = 61.8 fJ, Schreier 59.0 + 100.46 dB
+    assert "59.00 dB (ff sample 3" in text
+    assert "61.8 fJ" in text
+    assert "159.5 dB" in text
+
+
+def test_merit_lines_without_power_or_sndr_fail():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.merit_lines(None, [{"row": "sndr", "where": "tt", "value": "60", "unit": "dB"}])
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.merit_lines({"value": "45.0"}, [])
+    with pytest.raises(ValueError):
+        datasheet.merit_lines({"value": "garbled"}, [{"row": "sndr", "where": "tt", "value": "60", "unit": "dB"}])

@@ -160,3 +160,15 @@ def test_render_places_the_run_files():
     assert text == ".include /run/h.spice\n.include /run/c.spice\n"
     with pytest.raises(BenchError):
         model_bench.render(".include $SIGNOFF_HEADER\n", "/run/h.spice", "/run/c.spice")
+
+
+def test_trip_input_placed_with_its_sign():
+    assert model_bench.at_trip("vin vdiff 0 dc $COMPARATOR_TRIP ac 1", -0.0125) == "vin vdiff 0 dc -0.0125 ac 1"
+    assert model_bench.at_trip("vin vdiff 0 dc $COMPARATOR_TRIP ac 1", 0.0125) == "vin vdiff 0 dc 0.0125 ac 1"
+
+
+def test_trip_without_its_token_or_value_fails():
+    with pytest.raises(BenchError, match="COMPARATOR_TRIP"):
+        model_bench.at_trip("vin vdiff 0 dc 0 ac 1", 0.01)
+    with pytest.raises(BenchError, match="trip"):
+        model_bench.at_trip("vin vdiff 0 dc $COMPARATOR_TRIP ac 1", float("nan"))

@@ -5,17 +5,17 @@ V {}
 S {}
 E {}
 T {preamplifier bias} -40 60 0 0 0.3 0.3 {}
-T {four copies of the diode give the tail 20 uA,\nbut only while MSW, MSP and MSN all conduct} 580 60 0 0 0.2 0.2 {}
+T {four devices 1.25 times the diode give the tail 25 uA,\nbut only while MSW, MSP and MSN all conduct;\nat 20 uA the extracted comparator took 9.4 ns at ss\nto resolve 0.5 LSB, 8.0 ns at 25 uA} 580 60 0 0 0.2 0.2 {}
 T {holds the mirror off in power-down} 260 60 0 0 0.2 0.2 {}
 T {tail switch and integration stop} 1780 60 0 0 0.2 0.2 {}
-T {MSP and MSN open the tail once either side of the latch has decided.\nWithout them the outputs ran down to VSSA in every strobe, and the\ncomparator drew 4.7 uA instead of 2.7 uA at tt while strobing at 16 MHz.} 1780 110 0 0 0.2 0.2 {}
+T {MSP and MSN open the tail once either side of the latch has decided.\nWithout them the outputs ran down to VSSA in every strobe, and the\ncomparator drew 4.7 uA instead of 2.7 uA at tt while strobing at 16 MHz.\n1 um wide: their gates swing with the decision in every strobe.} 1780 110 0 0 0.2 0.2 {}
 T {integrating preamplifier} -40 -420 0 0 0.3 0.3 {}
 T {lvt pair, 28 x 0.5 in 4 fingers, 14 um2 a device:\nat 28 x 0.35 the offset sigma was 3.0 mV} -40 -240 0 0 0.2 0.2 {}
 T {0.5 um precharge: a wider one kicks the outputs\nfurther above VDDA at each rising CLK} 580 -240 0 0 0.2 0.2 {}
-T {8 fF on each output: the pair turning on at each strobe\nlifted an output 0.19 V above VDDA without it} 1180 -240 0 0 0.2 0.2 {}
+T {no capacitor on the outputs: the drawn lines give each 12 fF,\nwhich holds the kick of the pair turning on at each strobe} 1180 -240 0 0 0.2 0.2 {}
 T {strongarm latch, pfet input} -40 -1320 0 0 0.3 0.3 {}
-T {the pfet pair stays off until the preamplifier outputs\nhave fallen by about one threshold, so the latch fires\nby itself once the preamplifier has built its gain.\nAt 0.3 um its threshold is higher than at 0.15 um, so the\npreamplifier gain at ff and 85 C is 18 instead of 8.} 500 -740 0 0 0.2 0.2 {}
-T {output buffers and sr latch} -40 -2120 0 0 0.3 0.3 {}
+T {the pfet pair stays off until the preamplifier outputs\nhave fallen by about one threshold, so the latch fires\nby itself once the preamplifier has built its gain.\nAt 0.15 um it fires at a smaller fall of those outputs than\nat 0.3 um, so each strobe draws less charge; the gain at ff\nand 85 C is lower, and the noise there 0.30 mV, not 0.22\n(extracted). The cross-coupled pairs are 0.15 um long too:\nat 0.3 um a 0.25 mV input after a decision of the other sign\nmissed its strobe at tt.} 500 -740 0 0 0.2 0.2 {}
+T {output buffers and sr latch, 0.42 um wide as every gate here swings in each strobe,\nbut for the pfets that raise OUTP and OUTN, which set the resolve time at ss} -40 -2120 0 0 0.3 0.3 {}
 T {The pmos of the static gates are 0.25 um long. At 0.15 um each\nleaks 37 nA when off at ff and 85 C, which took the power-down\ncurrent to 0.15 uA.} 1100 -2060 0 0 0.2 0.2 {}
 T {One inverter on each latch output keeps the nand latch's\nstate-dependent input capacitance off the latch nodes.} 1100 -1620 0 0 0.2 0.2 {}
 T {4 by 4 um mim capacitor: the pfet pair turning off at each reset\nlifted the floating latch tail to 2.02 V} 600 -1100 0 0 0.2 0.2 {}
@@ -31,7 +31,7 @@ C {devices/opin.sym} -600 -2320 0 0 {name=p8 lab=OUTP}
 C {devices/opin.sym} -600 -2280 0 0 {name=p9 lab=OUTN}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB
 L=2
-W=2
+W=1.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -157,7 +157,7 @@ C {devices/lab_pin.sym} 1820 -120 0 1 {name=l27 lab=stop_p}
 C {devices/lab_pin.sym} 1820 -150 0 1 {name=l28 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 -150 0 0 {name=MSP
 L=0.15
-W=4
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -175,7 +175,7 @@ C {devices/lab_pin.sym} 2120 -120 0 1 {name=l31 lab=stop_n}
 C {devices/lab_pin.sym} 2120 -150 0 1 {name=l32 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 -150 0 0 {name=MSN
 L=0.15
-W=4
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -265,7 +265,7 @@ C {devices/lab_pin.sym} 920 -370 0 1 {name=l51 lab=amp_n}
 C {devices/lab_pin.sym} 920 -400 0 1 {name=l52 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -600 0 0 {name=MCP
 L=0.25
-W=1
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -283,7 +283,7 @@ C {devices/lab_pin.sym} 1520 -570 0 1 {name=l55 lab=clk_n}
 C {devices/lab_pin.sym} 1520 -600 0 1 {name=l56 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -450 0 0 {name=MCN
 L=0.15
-W=0.5
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -301,7 +301,7 @@ C {devices/lab_pin.sym} 1520 -420 0 1 {name=l59 lab=VSSA}
 C {devices/lab_pin.sym} 1520 -450 0 1 {name=l60 lab=VSSA}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -1200 0 0 {name=ML0
 L=0.15
-W=2
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -318,7 +318,7 @@ C {devices/lab_pin.sym} -20 -1200 0 0 {name=l62 lab=clk_n}
 C {devices/lab_pin.sym} 20 -1170 0 1 {name=l63 lab=latch_tail}
 C {devices/lab_pin.sym} 20 -1200 0 1 {name=l64 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -1000 0 0 {name=MLP
-L=0.3
+L=0.15
 W=2
 nf=1
 mult=1
@@ -336,7 +336,7 @@ C {devices/lab_pin.sym} -20 -1000 0 0 {name=l66 lab=amp_n}
 C {devices/lab_pin.sym} 20 -970 0 1 {name=l67 lab=latch_p}
 C {devices/lab_pin.sym} 20 -1000 0 1 {name=l68 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -1000 0 0 {name=MLN
-L=0.3
+L=0.15
 W=2
 nf=1
 mult=1
@@ -354,7 +354,7 @@ C {devices/lab_pin.sym} 280 -1000 0 0 {name=l70 lab=amp_p}
 C {devices/lab_pin.sym} 320 -970 0 1 {name=l71 lab=latch_n}
 C {devices/lab_pin.sym} 320 -1000 0 1 {name=l72 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -800 0 0 {name=MXP1
-L=0.3
+L=0.15
 W=1
 nf=1
 mult=1
@@ -372,7 +372,7 @@ C {devices/lab_pin.sym} -20 -800 0 0 {name=l74 lab=reset}
 C {devices/lab_pin.sym} 20 -770 0 1 {name=l75 lab=set}
 C {devices/lab_pin.sym} 20 -800 0 1 {name=l76 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -800 0 0 {name=MXP2
-L=0.3
+L=0.15
 W=1
 nf=1
 mult=1
@@ -390,7 +390,7 @@ C {devices/lab_pin.sym} 280 -800 0 0 {name=l78 lab=set}
 C {devices/lab_pin.sym} 320 -770 0 1 {name=l79 lab=reset}
 C {devices/lab_pin.sym} 320 -800 0 1 {name=l80 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -600 0 0 {name=MXN1
-L=0.3
+L=0.15
 W=0.5
 nf=1
 mult=1
@@ -408,7 +408,7 @@ C {devices/lab_pin.sym} -20 -600 0 0 {name=l82 lab=reset}
 C {devices/lab_pin.sym} 20 -570 0 1 {name=l83 lab=VSSA}
 C {devices/lab_pin.sym} 20 -600 0 1 {name=l84 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -600 0 0 {name=MXN2
-L=0.3
+L=0.15
 W=0.5
 nf=1
 mult=1
@@ -463,7 +463,7 @@ C {devices/lab_pin.sym} 920 -970 0 1 {name=l95 lab=VSSA}
 C {devices/lab_pin.sym} 920 -1000 0 1 {name=l96 lab=VSSA}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -1600 0 0 {name=MI1
 L=0.25
-W=0.84
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -499,7 +499,7 @@ C {devices/lab_pin.sym} 20 -1420 0 1 {name=l103 lab=VSSA}
 C {devices/lab_pin.sym} 20 -1450 0 1 {name=l104 lab=VSSA}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -1600 0 0 {name=MI3
 L=0.25
-W=0.84
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -553,7 +553,7 @@ C {devices/lab_pin.sym} 20 -1970 0 1 {name=l115 lab=OUTP}
 C {devices/lab_pin.sym} 20 -2000 0 1 {name=l116 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -2000 0 0 {name=MS2
 L=0.25
-W=0.84
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -571,7 +571,7 @@ C {devices/lab_pin.sym} 320 -1970 0 1 {name=l119 lab=OUTP}
 C {devices/lab_pin.sym} 320 -2000 0 1 {name=l120 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -1850 0 0 {name=MS3
 L=0.15
-W=0.84
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -589,7 +589,7 @@ C {devices/lab_pin.sym} 20 -1820 0 1 {name=l123 lab=nand_p}
 C {devices/lab_pin.sym} 20 -1850 0 1 {name=l124 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -1850 0 0 {name=MS4
 L=0.15
-W=0.84
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -625,7 +625,7 @@ C {devices/lab_pin.sym} 620 -1970 0 1 {name=l131 lab=OUTN}
 C {devices/lab_pin.sym} 620 -2000 0 1 {name=l132 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -2000 0 0 {name=MS6
 L=0.25
-W=0.84
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -643,7 +643,7 @@ C {devices/lab_pin.sym} 920 -1970 0 1 {name=l135 lab=OUTN}
 C {devices/lab_pin.sym} 920 -2000 0 1 {name=l136 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -1850 0 0 {name=MS7
 L=0.15
-W=0.84
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -661,7 +661,7 @@ C {devices/lab_pin.sym} 620 -1820 0 1 {name=l139 lab=nand_n}
 C {devices/lab_pin.sym} 620 -1850 0 1 {name=l140 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -1850 0 0 {name=MS8
 L=0.15
-W=0.84
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -677,12 +677,6 @@ C {devices/lab_pin.sym} 920 -1880 0 1 {name=l141 lab=nand_n}
 C {devices/lab_pin.sym} 880 -1850 0 0 {name=l142 lab=OUTP}
 C {devices/lab_pin.sym} 920 -1820 0 1 {name=l143 lab=VSSA}
 C {devices/lab_pin.sym} 920 -1850 0 1 {name=l144 lab=VSSA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -400 0 0 {name=CAP model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 -430 0 1 {name=l145 lab=amp_p}
-C {devices/lab_pin.sym} 1200 -370 0 1 {name=l146 lab=VSSA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -400 0 0 {name=CAN model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 -430 0 1 {name=l147 lab=amp_n}
-C {devices/lab_pin.sym} 1500 -370 0 1 {name=l148 lab=VSSA}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -1200 0 0 {name=CLT model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -1230 0 1 {name=l149 lab=latch_tail}
 C {devices/lab_pin.sym} 600 -1170 0 1 {name=l150 lab=VSSA}

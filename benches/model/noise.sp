@@ -46,7 +46,9 @@ cbias ibias 0 1p
 
 * array top plates
 vcm cm 0 {vcm}
-vin vdiff 0 dc 0 ac 1
+* the input sits at the trip point that the offset deck found, so that a comparator
+* whose mismatch or slip gives it a large offset is still measured balanced
+vin vdiff 0 dc $COMPARATOR_TRIP ac 1
 ep drive_p cm vdiff 0 0.5
 en drive_n cm vdiff 0 -0.5
 cp drive_p inp 10.6p
@@ -88,8 +90,9 @@ noise v(kt) vkt lin 1 1k 1k
 let kt_value = noise1.onoise_spectrum^2 / 1000
 set kt_text = $&kt_value
 
-* integration window
-tran 1p 12n
+* integration window; the strobe is high for 30 ns at 16 MHz, and a comparator that is
+* slow to fire, as at ss with a slip in its pair, must still be found firing within it
+tran 1p 30n
 let amp_cm = (v(xdut.amp_p) + v(xdut.amp_n)) / 2
 let drain_cm = (v(xdut.latch_p) + v(xdut.latch_n)) / 2
 let amp_start = supply - 0.02

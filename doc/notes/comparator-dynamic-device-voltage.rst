@@ -29,3 +29,7 @@ preamplifier output. The settle bench then read 1.928 V at tt and 1.762 V at ss,
 the sampling bench 1.935 V at tt, none of them set by the comparator. CAP and CAN
 raised the supply current at 16 MHz strobes from 2.64 to 2.92 uA at tt. The resolve
 time at ss was 6.1 ns before these changes and is 7.7 ns after them.
+
+CAP and CAN were removed later: the drawn lines give each preamplifier output about
+12 fF to the supplies and the tail, which holds the kick of the pair in the extracted
+cell (doc/notes/comparator-power-extracted.rst).

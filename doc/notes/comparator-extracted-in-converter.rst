@@ -29,10 +29,40 @@ Every other row was met on the extracted comparator in that run: comparator_nois
 0.113 to 0.199 mV, SNDR 60.22 dB at the worst sample, DNL 0.109 LSB, wake 1.198 us,
 residues of 0.0064 LSB and less, fit error 0.497 LSB at tt and 0.600 LSB at ff.
 
-The converter therefore runs on the comparator's schematic again, and the row
-``comparator-in-converter`` of signoff/pending stands until the output lines are
-redrawn, the power is cut by the wiring's share, and the pair faults are caught on
-the extraction. The model's offset deck now searches from -200 to +200 mV (16
-halvings, the same 6 uV bracket), since the planted slip of the INN device left
-offsets beyond the former 50 mV ends at some samples, and the sndr row then had no
-value instead of a failing one.
+The converter then ran on the comparator's schematic again, with the item
+``comparator-in-converter`` in signoff/pending and the model's offset deck searching
+from -200 to +200 mV (16 halvings, the same 6 uV bracket), since the planted slip of
+the INN device left offsets beyond the former 50 mV ends at some samples.
+
+Mend
+----
+
+The converter runs on the extracted comparator again, and the pending item is gone.
+
+* Overshoot: a VDDA line in met3 now runs between the OUTP and OUTN lines over the
+  top of the cell, and OUTN moved up to make room. The extraction gives 0.88 fF
+  between OUTN and OUTP instead of 2.24 fF. In the sampling bench at tt OUTP and OUTN
+  still rise 0.13 V above VDDA at their edges, through the cross-coupled gates of the
+  NAND latch as well as the wiring, and device_voltage read 1.936 V there, set by a
+  latch output 0.136 V below VSSA against a pfet body at VDDA (signoff sim of
+  2026-12-25).
+* Power: the wiring's share was won back by smaller switching gates and an earlier
+  latch (doc/notes/comparator-power-extracted.rst). The same work found that the
+  extracted cell resolved a 0.5 LSB input in 11.09 ns at ss, beyond the 10 ns of the
+  bit cycle, and a larger tail current brought it to 7.06 ns.
+* Pair faults: the pair's mismatch does follow its area on the extraction. Each
+  finger is its own device with its own draw, so a seed draws a different sample on
+  the layout than on the schematic, and a sigma over 16 samples moves by about 18 %
+  of itself from one set of draws to another. Over the extracted fingers of 12276b3
+  with every finger 0.15 um long, the difference of the two inputs' mean threshold
+  draws had a standard deviation of 2.39 mV over seeds 1 to 16 and 3.26 mV over seeds
+  1 to 64, where the kit's matching predicts 3.76 mV; the slip raises the expected
+  sigma to about 1.2 to 1.3 times the 3 mV limit, so whether 16 fixed seeds catch it
+  depends on the draws. ngspice must run with signoff's ``ngbehavior=hsa`` to
+  reproduce signoff's draws; without it the same seed draws other values. On the
+  present layout the slip gave 4.59 mV (caught). The INN-only slip is caught by the
+  sndr row, with a value from each of the 12 model runs and 8 of them below 56 dB,
+  now that the model's noise
+  deck holds its input at the comparator's trip point and runs its transient for the
+  30 ns of the strobe's high half: before, at ss the slipped comparator had not fired
+  within the deck's 12 ns, and the run stopped without a value.
