@@ -178,6 +178,14 @@ In the fresh-clone CI runs of commits 43ae3b2 and b028705, with the dynamic
 preamplifier, the ramp gave 459 464 469 473 478 482 487 491 496 500 505 510 514 519 523 528, the model with
 noise off gave the same 16 codes (code_error_max 0), and every element stored 31.
 
+In the fresh-clone CI run of commit 039845f, with the converter on the extracted
+comparator, the transistors read the 17th and 18th elements at 31.5 units and stored
+32 for them, where the model stored 31 (weights_differing 2, of them unexcused 1).
+The ramp gave 459 464 469 473 478 482 487 491 496 500 505 510 514 519 523 529 and the
+model 501 for the tenth code, so code_error_max was 1, at the row's limit. The
+readings lie within a quarter unit of the rounding step, as in
+doc/notes/model-calibration-rounding.rst.
+
 Calibration of element errors
 -----------------------------
 

@@ -236,6 +236,7 @@ bd9c3a0, 2 cores    the same, held to two cores by taskset       61.7    116.5
 12276b3             the same, extracted comparator in converter  24.1    104.2
 43ae3b2             the same, schematic comparator               18.9    90.3
 b028705             the same, schematic comparator               16.8    79.6
+039845f             the same, extracted comparator in converter  19.5    93.3
 =================== ============================================ ======= ===========
 
 An earlier run of 2026-12-25 with fewer benches (no model and no flow) took 191.7
@@ -244,4 +245,5 @@ The runs of fd8794c and baedf80 made the same figures, so their difference of 25
 CPU-minutes is the machine's. The run of 12276b3 ended with SIGNOFF FAIL
 (doc/notes/comparator-extracted-in-converter.rst). The runs from 12276b3 on also sign
 the drawn comparator (about 1.5 minutes), and their ramps run the dynamic preamplifier,
-whose decisions take some 5 ns instead of under 1 ns.
+whose decisions take some 5 ns instead of under 1 ns. From 039845f the converter benches
+run on the extracted comparator again.

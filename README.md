@@ -29,66 +29,82 @@ sum of the measured weights.
 
 ## Results
 
-Every figure below comes from the sign-off run of a fresh clone of commit b028705 on
-2026-12-25 (`.ci/run`, started 20:56 on 8 cores, which runs `signoff run
+Every figure below comes from the sign-off run of a fresh clone of commit 039845f on
+2026-12-25 (`.ci/run`, started 23:52 on 8 cores, which runs `signoff run
 signoff/cdac.toml`, `signoff run signoff/comparator.toml`, then `signoff run
 signoff/rhinocal.toml`), at the corners of the locked limits: tt (1.8 V, 27 C), ss
-(1.62 V, -20 C) and ff (1.98 V, 85 C). In the converter benches the capacitor array
-of both sides is the extracted layout of one side (`make array`), and every other
-block, the comparator included, is simulated from its schematic. The View column
+(1.62 V, -20 C) and ff (1.98 V, 85 C). In the converter benches the comparator is its
+extracted layout (`make comparator`) and the capacitor array of both sides is the
+extracted layout of one side (`make array`); every other block (samplers, tie, DAC
+drivers, decoupling, kit buffers) is simulated from its schematic. The View column
 says which, and "model" marks the rows that the Python model judges from block runs
 at the same corner with four mismatch samples (doc/model.rst). signoff's own table
 (`spec/table.md`) marks the rows "on the schematic", since the configuration is of
-kind models, although the array in those runs is the extracted netlist. The
-datasheet, doc/datasheet.rst, is generated from the same run (`make datasheet`).
+kind models, although the comparator and the array in those runs are extracted
+netlists; the row texts of the locked limits also still say "(schematic)" and
+"extracted array". The datasheet, doc/datasheet.rst, is generated from the same run
+(`make datasheet`).
 
 | Row | Limit | tt | ss | ff | View | Bench |
 |---|---|---|---|---|---|---|
-| function_tt, function_corners: ramp codes from their least-squares line | at most 1 LSB | 0.481 LSB | 0.481 LSB | 0.600 LSB | extracted array | ramp |
-| power at 1 MS/s | at most 225 uW | 44.7 uW | | | extracted array | ramp |
-| power-down current at 85 C | at most 2 uA | 0.0012 uA | 0.0009 uA | 0.0029 uA | extracted array | sleep |
-| wake to the first code within one code of settled | at most 2 us | 1.198 us | 1.198 us | 1.198 us | extracted array | wake |
-| comparator input noise, estimated from .noise, -20 C / 85 C | at most 0.6 mV | 0.145 / 0.231 mV | 0.137 / 0.217 mV | 0.154 / 0.246 mV | schematic | comparator_noise |
-| DNL after calibration, worst of 4 samples | at most 0.5 LSB | 0.082 LSB | 0.077 LSB | 0.103 LSB | model, extracted array | model |
-| missing codes after calibration, 4 samples | 0 | 0 | 0 | 0 | model, extracted array | model |
-| SNDR after calibration, -1 dBFS near 500 kHz, worst of 4 samples (stretch 58 dB) | at least 56 dB | 60.21 dB | 60.44 dB | 60.06 dB | model, extracted array | model |
-| model against the typical ramp, largest code difference | at most 1 code | 0 codes | | | transistors and model | agreement |
-| comparator offset, sigma of 16 mismatch samples | at most 3 mV | 2.48 mV | | | schematic | comparator_offset |
-| residue at the strobe after the 8-element move | at most 0.25 LSB | 0.0047 LSB | 0.0044 LSB | 0.0036 LSB | extracted array | settle |
-| held differential moved before the first strobe, -1 dBFS near Nyquist | at most 0.25 LSB | 0.0021 LSB | 0.0017 LSB | 0.0059 LSB | extracted array | sampling |
-| sampler's third harmonic, -1 dBFS near Nyquist | at most -68 dBc | -74.2 dBc | -80.0 dBc | -77.0 dBc | extracted array | sampling |
-| device_voltage: largest voltage across a 1.8 V device of the samplers, the tie and the comparator (not met at ff) | at most 1.98 V | 1.935 V | 1.808 V | 2.122 V | extracted array | sampling |
-| device_voltage_core: the same over every 1.8 V device of adc_core (not met at ff) | at most 1.98 V | 1.928 V | 1.762 V | 2.124 V | extracted array | settle |
-| device_voltage_thick, device_voltage_core_thick: the g5v0d10v5 devices (M10 of each sampler) | at most 5 V | 2.176 / 1.895 V | 2.298 / 2.015 V | 2.028 / 2.023 V | extracted array | sampling / settle |
+| function_tt, function_corners: ramp codes from their least-squares line | at most 1 LSB | 0.912 LSB | 0.481 LSB | 0.459 LSB | extracted comparator and array | ramp |
+| power at 1 MS/s | at most 225 uW | 44.8 uW | | | extracted comparator and array | ramp |
+| power-down current at 85 C | at most 2 uA | 0.0016 uA | 0.0011 uA | 0.0045 uA | extracted comparator and array | sleep |
+| wake to the first code within one code of settled | at most 2 us | 1.198 us | 1.198 us | 1.198 us | extracted comparator and array | wake |
+| comparator input noise, estimated from .noise, -20 C / 85 C | at most 0.6 mV | 0.162 / 0.270 mV | 0.149 / 0.246 mV | 0.182 / 0.303 mV | extracted comparator | comparator_noise |
+| DNL after calibration, worst of 4 samples | at most 0.5 LSB | 0.097 LSB | 0.082 LSB | 0.132 LSB | model, extracted comparator and array | model |
+| missing codes after calibration, 4 samples | 0 | 0 | 0 | 0 | model, extracted comparator and array | model |
+| SNDR after calibration, -1 dBFS near 500 kHz, worst of 4 samples (stretch 58 dB) | at least 56 dB | 60.09 dB | 60.36 dB | 59.78 dB | model, extracted comparator and array | model |
+| model against the typical ramp, largest code difference | at most 1 code | 1 code | | | transistors and model | agreement |
+| comparator offset, sigma of 16 mismatch samples | at most 3 mV | 2.24 mV | | | extracted comparator | comparator_offset |
+| residue at the strobe after the 8-element move | at most 0.25 LSB | 0.0051 LSB | 0.0065 LSB | 0.0016 LSB | extracted comparator and array | settle |
+| held differential moved before the first strobe, -1 dBFS near Nyquist | at most 0.25 LSB | 0.0016 LSB | 0.0011 LSB | 0.0030 LSB | extracted comparator and array | sampling |
+| sampler's third harmonic, -1 dBFS near Nyquist | at most -68 dBc | -74.2 dBc | -79.9 dBc | -77.0 dBc | extracted comparator and array | sampling |
+| device_voltage: largest voltage across a 1.8 V device of the samplers, the tie and the comparator (not met at ff) | at most 1.98 V | 1.935 V | 1.808 V | 2.112 V | extracted comparator and array | sampling |
+| device_voltage_core: the same over every 1.8 V device of adc_core (not met at ff) | at most 1.98 V | 1.937 V | 1.777 V | 2.124 V | extracted comparator and array | settle |
+| device_voltage_thick, device_voltage_core_thick: the g5v0d10v5 devices (M10 of each sampler) | at most 5 V | 2.176 / 1.895 V | 2.293 / 2.015 V | 2.028 / 2.023 V | extracted comparator and array | sampling / settle |
 | array_dnl: step between adjacent levels, whole-unit weights | at most 0.1 LSB | 0.0577 LSB | 0.0492 LSB | 0.0678 LSB | extracted, wiring at nominal | array (cdac) |
 | array_inl: running sum of element errors | at most 0.2 LSB | 0.0428 LSB | 0.0365 LSB | 0.0503 LSB | extracted, wiring at nominal | array (cdac) |
 | array_top_wiring: TOP to VSSA wiring, no limit | none | 161.5 fF | 161.5 fF | 161.5 fF | extracted, wiring at nominal | array (cdac) |
-| comparator_noise on the drawn comparator alone, -20 C / 85 C | at most 0.6 mV | 0.119 / 0.188 mV | 0.113 / 0.178 mV | 0.125 / 0.199 mV | extracted comparator | comparator_noise (comparator) |
-| comparator offset on the drawn comparator, sigma of 16 samples / without mismatch | at most 3 mV / none | 2.23 / -0.046 mV | | | extracted comparator | comparator_offset (comparator) |
+| comparator_noise on the drawn comparator alone, -20 C / 85 C | at most 0.6 mV | 0.162 / 0.271 mV | 0.149 / 0.246 mV | 0.182 / 0.303 mV | extracted comparator | comparator_noise (comparator) |
+| comparator offset on the drawn comparator, sigma of 16 samples / without mismatch | at most 3 mV / none | 2.24 / -0.137 mV | | | extracted comparator | comparator_offset (comparator) |
 | calibration time at 16 MHz, CAL_REPEATS = 7 | at most 256 us | 231.25 us | | | logic | logic (Icarus) |
 | logic bench failures, with the controller against the model | 0 | 0 | | | logic | logic (Icarus) |
 | unknown outputs after reset | 0 | 0 | | | logic | reset (Icarus) |
 | routing violations of the controller | 0 | 0 | | | controller layout | flow (OpenROAD) |
 | worst setup or hold slack at the slow / fast Liberty corner, 5% derate | at least 0 ns | 0.624 / 0.207 ns | | | controller layout | flow (OpenROAD) |
 
+Figures of merit at 1 MS/s, from the power row at tt (transistors, extracted comparator
+and array) and the model's worst SNDR after calibration, 59.78 dB at ff (model on block
+runs of the extracted comparator and array), both of the run above: Walden
+P / (2^ENOB f_s) = 56.3 fJ per conversion step (ENOB 9.64 bits) and Schreier
+SNDR + 10 log10(f_s / 2P) = 160.3 dB (`rhinocal/merit.py`, printed in the datasheet).
+
 The ramp's 16 codes at tt are 459 464 469 473 478 482 487 491 496 500 505 510 514
-519 523 528, crossing the major transitions at 465, 496 and 527, and the controller
-stored whole weights of 31 units for every element. The model with noise off gave
-the same 16 codes. Every sample of the model also calibrated to 31 on every element,
-so its figures before and after calibration are the same (doc/model.rst).
+519 523 529, crossing the major transitions at 465, 496 and 527. The controller read
+two elements, the 17th and 18th, at 31.5 units and stored 32 for them, 31 for every other
+element; the model with noise off stored 31 everywhere and gave the same codes but one
+(501 for 500). That is the whole-weight rounding of
+doc/notes/model-calibration-rounding.rst, and it sets the fit error of 0.91 LSB at tt;
+at ss and ff every element stored 31. Every sample of the model also calibrated to 31
+on every element, so its figures before and after calibration are the same
+(doc/model.rst).
 
 The comparator's preamplifier integrates the input difference onto its own outputs
 while CLK is high and stops as soon as the latch has decided, so the converter's power
-fell from 77.4 uW with the former static preamplifier to 44.7 uW, of which 9 uW is the
-5 uA bias current that the bench supplies at VDDA (doc/comparator.rst). A 0.5 LSB
-input is resolved within 7.7 ns at ss, -20 C, 1.62 V.
+fell from 77.4 uW with the former static preamplifier to 44.8 uW with the extracted
+comparator, of which 9 uW is the 5 uA bias current that the bench supplies at VDDA and
+31.7 uW the reference (doc/comparator.rst). The extracted comparator resolves a
+0.5 LSB input within 8.0 ns at ss, -20 C, 1.62 V (comparator_tran, 2026-12-25).
 
 The comparator is drawn (`make comparator`, doc/comparator.rst) and meets its own
 rows on its extraction, with DRC, LVS, extraction and a planted layout fault passing
-(SIGNOFF PASS). The converter benches still run on its schematic: with the extraction
-in the converter, the comparator's outputs OUTP and OUTN rose 0.2 V above VDDA at each edge, so
-device_voltage read 2.005 V at tt, and the power read 45.95 uW. That item stands in
-`signoff/pending` (doc/notes/comparator-extracted-in-converter.rst).
+(SIGNOFF PASS), and every converter bench runs on its extraction. The first such run
+found the outputs OUTP and OUTN rising 0.2 V above VDDA, 1.3 uW more power than the
+schematic and a resolve time of 11.1 ns at ss. A VDDA line between the output lines,
+smaller switching gates, an earlier-firing latch and a 25 uA tail mended them
+(doc/notes/comparator-extracted-in-converter.rst,
+doc/notes/comparator-power-extracted.rst).
 
 signoff extracts the array once, at nominal. At ss and ff only the MIM units follow
 the corner through their model, and the wiring's capacitance (array_top_wiring, and
@@ -105,7 +121,7 @@ source passed 1.98 V at turn-off at tt and ss, is a thick-oxide g5v0d10v5 device
 held to its own 5 V rating.
 
 The comparator offset is untrimmed. Over 16 fixed-seed mismatch samples at tt its
-sigma is 2.48 mV on the schematic and 2.23 mV on the extraction, against the 18 mV of
+sigma is 2.24 mV on the extraction (2.60 mV on the schematic), against the 18 mV of
 headroom in the calibration.
 
 ### Calibration of element errors
@@ -124,8 +140,8 @@ been run since the comparator's power cut) gave:
 
 The model bench also calibrates every run's blocks with element errors of 0.07 to
 2 units rms and a 1.5-unit gradient across T1 to T31. In the sign-off run above the
-dnl, missing_codes and sndr rows are met after calibration up to 0.07 unit rms in six
-of the 12 runs, 0.25 unit rms in five and 0.5 unit rms in one. The whole-weight
+dnl, missing_codes and sndr rows are met after calibration up to 0.07 unit rms in three
+of the 12 runs, 0.25 unit rms in five and 0.5 unit rms in four. The whole-weight
 rounding of the calibration limits it: an element read within about a quarter unit of
 a half-unit step can be stored on the far side, and beyond 32 units an element is
 wider than the binary sub-array, so codes go missing whatever the calibration reads
@@ -139,8 +155,8 @@ in doc/controller.rst.
 
 ### Run time
 
-The fresh-clone `.ci/run` of commit b028705 (8 cores, HOME empty, timed by
-/usr/bin/time) took 16.8 minutes and 79.6 CPU-minutes, within CI's budget of 60 minutes
+The fresh-clone `.ci/run` of commit 039845f (8 cores, HOME empty, timed by
+/usr/bin/time) took 19.5 minutes and 93.3 CPU-minutes, within CI's budget of 60 minutes
 and 200 CPU-minutes; earlier runs are in doc/notes/adc_core-ramp-run-time.rst.
 
 ## Set-up
