@@ -87,8 +87,9 @@ noise v(kt) vkt lin 1 1k 1k
 let kt_value = noise1.onoise_spectrum^2 / 1000
 set kt_text = $&kt_value
 
-* integration window
-tran 1p 12n
+* integration window; the strobe is high for 30 ns at 16 MHz, and a comparator that is
+* slow to fire must still be found firing within it
+tran 1p 30n
 let amp_cm = (v(xdut.amp_p) + v(xdut.amp_n)) / 2
 let drain_cm = (v(xdut.latch_p) + v(xdut.latch_n)) / 2
 let amp_start = supply - 0.02

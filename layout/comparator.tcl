@@ -147,8 +147,9 @@ set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
 set lvt sky130_fd_pr__nfet_01v8_lvt
 
-# input pair and latch lengths as in the schematic, and the input finger pitch; the
-# latch regenerates faster at 0.15 um, and its offset is divided by the preamplifier gain
+# input pair and latch lengths as in the schematic, and the input finger pitch; at
+# 0.15 um the latch's input pfets fire at a smaller fall of the preamplifier outputs and
+# it regenerates faster, and its offset is divided by the preamplifier gain
 set input_l 0.5
 set latch_l 0.15
 set pitch 1.4
@@ -180,8 +181,7 @@ proc half {s} {
     device MIP$side $pfet 0.42 0.25 [expr {$s * 6.0}] 9.4 bottom
     device MSP1$side $pfet 0.84 0.25 [expr {$s * 7.4}] 9.4 bottom
     device MSP2$side $pfet 0.42 0.25 [expr {$s * 8.8}] 9.4 bottom
-    # the latch input pfet at 0.15 um fires at a smaller fall of the preamplifier outputs
-    device ML$side $pfet 2 0.15 [expr {$s * 2.0}] 11.0 top
+    device ML$side $pfet 2 $latch_l [expr {$s * 2.0}] 11.0 top
 
     # supplies
     foreach name [list MXN$side MR$side MIN$side] {tie $name inner $vssa}
@@ -457,8 +457,8 @@ rect metal1 -9.915 $floor -9.685 -10.35
 rect metal1 -8.945 -11.4 -8.655 $dev(MPD,gate)
 
 # tail switch and the two stop switches in series
-# the stop switches carry 20 uA with little drop at 1 um; their gates swing with the
-# decision in every strobe, so they are no wider
+# the stop switches carry the tail current with little drop at 1 um; their gates swing
+# with the decision in every strobe, so they are no wider
 device MSW $nfet 4 0.15 8.6 -13.6 top
 foreach name {MSP MSN} x {9.8 11.0} {
     device $name $nfet 1 0.15 $x -13.6 top

@@ -176,10 +176,10 @@ def spice_environment(folder):
     return dict(os.environ, HOME=str(folder))
 
 
-def run_deck(folder, name, header, netlist):
-    """Writes and runs one deck of benches/model in the run folder; its log text."""
-    template = (TEMPLATES / f"{name}.sp").read_text()
-    return run_text(folder, name, render(template, header, netlist))
+def run_deck(folder, name, header, netlist, trip=None):
+    """Writes and runs one deck of benches/model in the run folder, at the comparator's trip input if given."""
+    text = render((TEMPLATES / f"{name}.sp").read_text(), header, netlist)
+    return run_text(folder, name, text if trip is None else at_trip(text, trip))
 
 
 def run_text(folder, name, text):
@@ -214,8 +214,7 @@ def block_runs(folder, header, netlist, supply):
     blocks["comparator_offset"] = comparator_offset(folder / "offset_trials.txt")
 
     # the noise is taken at the trip point, where the preamplifier is balanced whatever the offset
-    noise_text = at_trip(render((TEMPLATES / "noise.sp").read_text(), header, netlist), -blocks["comparator_offset"])
-    noise_log = run_text(folder, "noise", noise_text)
+    noise_log = run_deck(folder, "noise", header, netlist, trip=-blocks["comparator_offset"])
     blocks["comparator_noise"] = comparator_noise(read_figures(noise_log, ["noise_mv"], "noise.log"))
 
     run_deck(folder, "sampling", header, netlist)

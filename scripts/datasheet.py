@@ -84,8 +84,8 @@ def merit_lines(power, sndr_values):
     if power is None or not sndr_values:
         raise DatasheetError("no power at tt or no sndr value for the figures of merit")
     power_w = float(power["value"]) * 1e-6
-    sndr = min(float(row["value"]) for row in sndr_values)
-    where = min(sndr_values, key=lambda row: float(row["value"]))["where"]
+    worst = min(sndr_values, key=lambda row: float(row["value"]))
+    sndr, where = float(worst["value"]), worst["where"]
     walden = merit.walden_j(power_w, sndr, SAMPLE_RATE_HZ)
     schreier = merit.schreier_db(power_w, sndr, SAMPLE_RATE_HZ)
     return [f"Figures of merit at 1 MS/s from that power (transistors, extracted comparator and array, tt) and "

@@ -65,4 +65,6 @@ The converter runs on the extracted comparator again, and the pending item is go
   now that the model's noise
   deck holds its input at the comparator's trip point and runs its transient for the
   30 ns of the strobe's high half: before, at ss the slipped comparator had not fired
-  within the deck's 12 ns, and the run stopped without a value.
+  within the deck's 12 ns, and the run stopped without a value. The noise rows' own
+  deck, benches/comparator_noise.sp, had the same 12 ns and now runs 30 ns too; its
+  figures did not change (ff, 85 C: 0.303 mV).
