@@ -237,6 +237,8 @@ bd9c3a0, 2 cores    the same, held to two cores by taskset       61.7    116.5
 43ae3b2             the same, schematic comparator               18.9    90.3
 b028705             the same, schematic comparator               16.8    79.6
 039845f             the same, extracted comparator in converter  19.5    93.3
+ebd9eb4             the same                                     19.8    93.3
+377c369             the same                                     19.4    91.1
 =================== ============================================ ======= ===========
 
 An earlier run of 2026-12-25 with fewer benches (no model and no flow) took 191.7

@@ -29,10 +29,11 @@ sum of the measured weights.
 
 ## Results
 
-Every figure below comes from the sign-off run of a fresh clone of commit 039845f on
-2026-12-25 (`.ci/run`, started 23:52 on 8 cores, which runs `signoff run
+Every figure below comes from the sign-off run of a fresh clone of commit 377c369 on
+2026-12-26 (`.ci/run`, started 00:39 on 8 cores, which runs `signoff run
 signoff/cdac.toml`, `signoff run signoff/comparator.toml`, then `signoff run
-signoff/rhinocal.toml`), at the corners of the locked limits: tt (1.8 V, 27 C), ss
+signoff/rhinocal.toml`; its values.csv files are the same as those of the run of
+039845f), at the corners of the locked limits: tt (1.8 V, 27 C), ss
 (1.62 V, -20 C) and ff (1.98 V, 85 C). In the converter benches the comparator is its
 extracted layout (`make comparator`) and the capacitor array of both sides is the
 extracted layout of one side (`make array`); every other block (samplers, tie, DAC
@@ -155,8 +156,8 @@ in doc/controller.rst.
 
 ### Run time
 
-The fresh-clone `.ci/run` of commit 039845f (8 cores, HOME empty, timed by
-/usr/bin/time) took 19.5 minutes and 93.3 CPU-minutes, within CI's budget of 60 minutes
+The fresh-clone `.ci/run` of commit 377c369 (8 cores, HOME empty, timed by
+/usr/bin/time) took 19.4 minutes and 91.1 CPU-minutes, within CI's budget of 60 minutes
 and 200 CPU-minutes; earlier runs are in doc/notes/adc_core-ramp-run-time.rst.
 
 ## Set-up
