@@ -203,7 +203,9 @@ stands in ``signoff/pending`` under the key given.
        g5v0d10v5 device, and the comparator's NAND stack nodes, preamplifier
        outputs and latch tail each got a MIM capacitor to VSSA.
      - device_voltage and device_voltage_core, with their thick-oxide rows, at
-       tt, ss and ff in CI. Both are met at tt and ss and stand in
+       tt, ss and ff in CI. Both are met at tt and ss, device_voltage_core
+       for the settle bench's 8-element moves; at tt the 16-element move into
+       the first calibration state goes beyond 1.98 V. Both stand in
        ``signoff/pending`` at ff after three recorded attempts
        (doc/notes/device-voltage-mend.rst).
    * - 19

@@ -167,7 +167,7 @@ residue_lsb                       0.0008     0.0006     0.0019     0.25
 
 At tt and ss the largest pair is the drain to source of an output inverter of the
 comparator (MI6 or MI8), whose output rises 0.16 V above VDDA at tt as its input
-falls. Both device-voltage rows are met at tt and ss and missed at ff.
+falls. Both device-voltage rows are met on their benches at tt and ss and missed at ff.
 
 The comparator's own figures after attempts 2 and 3 are in doc/comparator.rst:
 noise_mv 0.145 to 0.225 mV (was 0.150 to 0.233 mV), an offset sigma of 2.52 mV over
@@ -235,4 +235,6 @@ Edge feedthrough is present at every switching gate, and with VDDA at the bound 
 leaves no pair of such a gate any margin, while the supply's own movement takes even
 the static pairs past 1.98 V by up to 1.3 mV. Meeting the rows at ff would need
 devices rated above 1.98 V in every switching gate of the core. The rows stay open at
-ff with the figures above.
+ff with the figures above. At tt and ss device_voltage_core is met for the settle
+bench's 8-element moves; at tt the 16-element move into the first calibration state
+goes beyond 1.98 V.

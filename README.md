@@ -62,7 +62,7 @@ netlists; the row texts of the locked limits also still say "(schematic)" and
 | held differential moved before the first strobe, -1 dBFS near Nyquist | at most 0.25 LSB | 0.0016 LSB | 0.0011 LSB | 0.0030 LSB | extracted comparator and array | sampling |
 | sampler's third harmonic, -1 dBFS near Nyquist | at most -68 dBc | -74.2 dBc | -79.9 dBc | -77.0 dBc | extracted comparator and array | sampling |
 | device_voltage: largest voltage across a 1.8 V device of the samplers, the tie and the comparator (not met at ff) | at most 1.98 V | 1.935 V | 1.808 V | 2.112 V | extracted comparator and array | sampling |
-| device_voltage_core: the same over every 1.8 V device of adc_core (not met at ff) | at most 1.98 V | 1.937 V | 1.777 V | 2.124 V | extracted comparator and array | settle |
+| device_voltage_core: the same over every 1.8 V device of adc_core, for the settle bench's 8-element moves (not met at ff; at tt the 16-element move into the first calibration state also goes beyond 1.98 V) | at most 1.98 V | 1.937 V | 1.777 V | 2.124 V | extracted comparator and array | settle |
 | device_voltage_thick, device_voltage_core_thick: the g5v0d10v5 devices (M10 of each sampler) | at most 5 V | 2.176 / 1.895 V | 2.293 / 2.015 V | 2.028 / 2.023 V | extracted comparator and array | sampling / settle |
 | array_dnl: step between adjacent levels, whole-unit weights | at most 0.1 LSB | 0.0577 LSB | 0.0492 LSB | 0.0678 LSB | extracted, wiring at nominal | array (cdac) |
 | array_inl: running sum of element errors | at most 0.2 LSB | 0.0428 LSB | 0.0365 LSB | 0.0503 LSB | extracted, wiring at nominal | array (cdac) |
