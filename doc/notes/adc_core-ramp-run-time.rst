@@ -240,15 +240,17 @@ b028705             the same, schematic comparator               16.8    79.6
 ebd9eb4             the same                                     19.8    93.3
 377c369             the same                                     19.4    91.1
 a49ac8f             the same                                     26.3    126.9
+a222299             the same                                     20.4    99.8
 =================== ============================================ ======= ===========
 
 An earlier run of 2026-12-25 with fewer benches (no model and no flow) took 191.7
-CPU-minutes on 8 cores and, held to two cores, 95.1 minutes and 178.4 CPU-minutes.
-The runs of fd8794c and baedf80 made the same figures, so their difference of 25.6
+CPU-minutes on 8 cores and, held to two cores, 95.1 minutes and 178.4 CPU-minutes. The
+runs of fd8794c and baedf80 made the same figures, so their difference of 25.6
 CPU-minutes is the machine's. The run of a49ac8f, whose design is that of 377c369,
 gave the same verdicts and the same power and device_voltage_core values (the others
-were not compared), so its 35.8 CPU-minutes more are the machine's too. The run of
-12276b3 ended with SIGNOFF FAIL (doc/notes/comparator-extracted-in-converter.rst). The runs from 12276b3 on also sign
-the drawn comparator (about 1.5 minutes), and their ramps run the dynamic preamplifier,
-whose decisions take some 5 ns instead of under 1 ns. From 039845f the converter benches
-run on the extracted comparator again.
+were not compared), so its 35.8 CPU-minutes more are the machine's too; the run of
+a222299, with the same design, used 99.8. The run of 12276b3 ended with SIGNOFF FAIL
+(doc/notes/comparator-extracted-in-converter.rst). The runs from 12276b3 on also sign
+the drawn comparator (about 1.5 minutes), and their ramps run the dynamic
+preamplifier, whose decisions take some 5 ns instead of under 1 ns. From 039845f the
+converter benches run on the extracted comparator again.

@@ -156,8 +156,8 @@ in doc/controller.rst.
 
 ### Run time
 
-The fresh-clone `.ci/run` of commit a49ac8f (8 cores, HOME empty, timed by
-/usr/bin/time) took 26.3 minutes and 126.9 CPU-minutes, within CI's budget of 60 minutes
+The fresh-clone `.ci/run` of commit a222299 (8 cores, HOME empty, timed by
+/usr/bin/time) took 20.4 minutes and 99.8 CPU-minutes, within CI's budget of 60 minutes
 and 200 CPU-minutes; earlier runs are in doc/notes/adc_core-ramp-run-time.rst.
 
 ## Set-up
